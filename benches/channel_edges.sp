@@ -1,0 +1,68 @@
+HERON function at every corner: one edge per armed event, none from a sub-threshold pulse or from noise
+.include $ROOT/benches/include/harness.spice
+.param code_near_peak=20
+.param noise_sigma=0
+.param noise_shout_mv=0
+
+* the .noise level of the preparation, for the check on the transient noise
+VNOISE_REF noise_ref 0 {noise_shout_mv}
+
+* code 31 for the sub-threshold and photopeak cases, then just under the 60 k peak, then code 0 for noise
+XCODE thr0 thr1 thr2 thr3 thr4 code_steps code_a=31 code_b={code_near_peak} code_c=0 t_b=7.5u t_c=10.5u
+XPINS rst_n test read sdi control_pins t_release=1u
+VINJ inj_src 0 0
+RINJ inj_src inj 50
+
+XSUB in detector_pulse t0=4u ne=60000
+XPEAK in detector_pulse t0=6u ne=115000
+XNEAR in detector_pulse t0=9u ne=60000
+INOISE 0 in dc 0 trrandom(2 5n 11u {noise_sigma} 0)
+
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 test clk rst_n read sdi sdo hit vdda vddd 0 heron
+
+.control
+set num_threads=1
+save hit xdut.arm xdut.xchannel.shout xdut.xchannel.vbl noise_ref
+tran 0.2n 21u 3.5u 1n
+let shaped = v(xdut.xchannel.shout) - v(xdut.xchannel.vbl)
+
+* rising edges of HIT and ARM
+let n = length(time)
+let t = time[1,n-1]
+let hit_high = v(hit) gt 0.9
+let arm_high = v(xdut.arm) gt 0.9
+let hit_rise = hit_high[1,n-1] gt hit_high[0,n-2]
+let arm_rise = arm_high[1,n-1] gt arm_high[0,n-2]
+let hits_subthreshold = floor(mean(hit_rise and (t gt 4u) and (t lt 5.5u))*(n-1) + 0.5)
+let hits_photopeak = floor(mean(hit_rise and (t gt 6u) and (t lt 7.4u))*(n-1) + 0.5)
+let hits_near_peak = floor(mean(hit_rise and (t gt 9u) and (t lt 10.4u))*(n-1) + 0.5)
+let hits_noise = floor(mean(hit_rise and (t gt 11.2u))*(n-1) + 0.5)
+let arms_noise = floor(mean(arm_rise and (t gt 11.2u))*(n-1) + 0.5)
+let arms_near_peak = floor(mean(arm_rise and (t gt 9u) and (t lt 10.4u))*(n-1) + 0.5)
+
+* photopeak edge against its zero crossing
+let edge_offset_ns = 0
+if hits_photopeak ge 1
+  meas tran crossing when shaped=0 fall=1 td=6.06u
+  meas tran edge when v(hit)=0.9 rise=1 td=6u
+  let edge_offset_ns = (edge - crossing)*1e9
+end
+let edge_late = (edge_offset_ns lt -2) or (edge_offset_ns gt 15)
+
+meas tran noise_rms rms shaped from=12u to=21u
+meas tran noise_mean avg shaped from=12u to=21u
+let noise_tran_mv = sqrt(noise_rms^2 - noise_mean^2)*1e3
+* noise under 80% of the .noise level would leave the noise case without force
+let noise_short = noise_tran_mv lt 0.8*v(noise_ref)[0]
+
+let errors = (hits_subthreshold ne 0) + (hits_photopeak ne 1) + edge_late + (hits_near_peak ne 1) + (arms_near_peak ne 1) + (hits_noise ne 0) + (arms_noise ne 0) + noise_short
+echo "errors = $&errors"
+echo "hits_subthreshold = $&hits_subthreshold"
+echo "hits_photopeak = $&hits_photopeak"
+echo "edge_offset_ns = $&edge_offset_ns"
+echo "hits_near_peak = $&hits_near_peak"
+echo "hits_noise = $&hits_noise"
+echo "arms_noise = $&arms_noise"
+echo "noise_tran_mv = $&noise_tran_mv"
+.endc
+.end

@@ -1,0 +1,77 @@
+* HERON bench harness: supplies, bias, pins and the sensor
+
+* A latch can land in its other state when a long time step lets Newton jump basins, and with
+* the default reltol of 1e-3 one mismatch sample fired HIT with no input at all.
+.option reltol=1e-4
+
+* supplies and bias current
+* A deck may ramp them from 0 V, from t = 0 to supply_ramp, with supply_start=0.
+.param supply_start=1 supply_ramp=1u
+VDDA vdda 0 PWL(0 {supply_start*vdd} {supply_ramp} {vdd})
+VDDD vddd 0 PWL(0 {supply_start*vddd} {supply_ramp} {vddd})
+IBIAS 0 ibias 10u
+
+* clock, 100 MHz through 50 ohm
+VCLK clk_src 0 PULSE(0 {vddd} 5n 0.5n 0.5n 4.5n 10n)
+RCLK clk_src clk 50
+
+* threshold code pins, through 50 ohm
+.func code_bit(code, weight) {vddd*(floor(code/weight) - 2*floor(code/(2*weight)))}
+
+.subckt code_pins THR0 THR1 THR2 THR3 THR4 code=0
+V0 s0 0 {code_bit(code, 1)}
+V1 s1 0 {code_bit(code, 2)}
+V2 s2 0 {code_bit(code, 4)}
+V3 s3 0 {code_bit(code, 8)}
+V4 s4 0 {code_bit(code, 16)}
+R0 s0 THR0 50
+R1 s1 THR1 50
+R2 s2 THR2 50
+R3 s3 THR3 50
+R4 s4 THR4 50
+.ends code_pins
+
+* three codes in turn, changed at t_b and t_c
+.subckt code_steps THR0 THR1 THR2 THR3 THR4 code_a=0 code_b=0 code_c=0 t_b=1 t_c=2
+V0 s0 0 PWL(0 {code_bit(code_a, 1)} {t_b} {code_bit(code_a, 1)} {t_b + 1n} {code_bit(code_b, 1)} {t_c} {code_bit(code_b, 1)} {t_c + 1n} {code_bit(code_c, 1)})
+V1 s1 0 PWL(0 {code_bit(code_a, 2)} {t_b} {code_bit(code_a, 2)} {t_b + 1n} {code_bit(code_b, 2)} {t_c} {code_bit(code_b, 2)} {t_c + 1n} {code_bit(code_c, 2)})
+V2 s2 0 PWL(0 {code_bit(code_a, 4)} {t_b} {code_bit(code_a, 4)} {t_b + 1n} {code_bit(code_b, 4)} {t_c} {code_bit(code_b, 4)} {t_c + 1n} {code_bit(code_c, 4)})
+V3 s3 0 PWL(0 {code_bit(code_a, 8)} {t_b} {code_bit(code_a, 8)} {t_b + 1n} {code_bit(code_b, 8)} {t_c} {code_bit(code_b, 8)} {t_c + 1n} {code_bit(code_c, 8)})
+V4 s4 0 PWL(0 {code_bit(code_a, 16)} {t_b} {code_bit(code_a, 16)} {t_b + 1n} {code_bit(code_b, 16)} {t_c} {code_bit(code_b, 16)} {t_c + 1n} {code_bit(code_c, 16)})
+R0 s0 THR0 50
+R1 s1 THR1 50
+R2 s2 THR2 50
+R3 s3 THR3 50
+R4 s4 THR4 50
+.ends code_steps
+
+* reset released at t_release, TEST static, READ and SDI low, each through 50 ohm
+.subckt control_pins RST_N TEST READ SDI t_release=1u test=0
+VRST s_rst 0 PWL(0 0 {t_release} 0 {t_release + 0.5n} {vddd})
+VTEST s_test 0 {test*vddd}
+VREAD s_read 0 0
+VSDI s_sdi 0 0
+RRST s_rst RST_N 50
+RTEST s_test TEST 50
+RREAD s_read READ 50
+RSDI s_sdi SDI 50
+.ends control_pins
+
+* sensor, 12 pF
+CDET in 0 12p
+
+* HIT load beside the logic input
+CHIT hit 0 50f
+
+* detector current pulse: 1 ns linear rise, 40 ns exponential decay, charge of ne electrons
+.subckt detector_pulse OUT t0=1u ne=115000
+.param ipeak={ne*1.602177e-19/40.5e-9}
+BDET 0 OUT I={time < t0 ? 0 : (time < t0 + 1n ? ipeak*(time - t0)/1n : ipeak*exp(-(time - t0 - 1n)/40n))}
+.ends detector_pulse
+
+* levels above the leaf cells
+.include $ROOT/cells/shaper_lp.spice
+.include $ROOT/cells/shaper_bq.spice
+.include $ROOT/cells/core.spice
+.include $ROOT/cells/channel.spice
+.include $ROOT/cells/heron.spice

@@ -1,0 +1,124 @@
+Design notes
+============
+
+Each entry is a failure met while the channel was designed, with its cause and the fix now in the
+design. Figures are from the schematic, at the corner named, unless the entry says otherwise.
+
+Preamplifier and bias
+---------------------
+
+PMOS cascode bias too low
+   With a 70 um PMOS cascode that saw body effect, VBPC sat near 0.14 V at ss_cold and its NMOS
+   sink had almost no headroom. The cascode now sits in its own well with its body on its source,
+   is wider (1 uA/um), and every NMOS mirror of the bias block is twice as wide. The sink keeps at
+   least 68 mV of margin at every corner.
+
+False operating point with leakage
+   A DC solution with 10 nA forced into IN converged with IN near 5 kV, because only the
+   weak-inversion reset can carry the current. Every bench with leakage ramps it in during the
+   transient instead.
+
+Reset gate slow at power-up
+   200 nA into 5 pF and twenty-one 1 um / 4 um gates brought VRST up only about 30 us after the
+   supply, and CSA_OUT drifted 56 mV after RSTA fell. Mf, Mz and their replicas are now
+   0.5 um / 2 um, and the VRST capacitor is 0.25 pF. Noise on VRST reaches Mf and Mz alike, so it
+   cancels in the pole-zero current.
+
+Bias filters settling after the reset
+   With 200 kohm and 10 pF, VBP and VREF_CSA settled 10 to 14 us after the supply, past the 10 us
+   reset hold. They are now 100 kohm and 15 pF, which keeps the same noise at 10 MHz. The cascode
+   gate filters went the other way (100 kohm and 2 pF let each add about 70 e of ENC) and are now
+   300 kohm and 5 pF.
+
+VREF_CSA above IN
+   The replica sat 1.6 to 2.5 mV above IN because the input device gets 1.6% less current than
+   nominal. The replica's PMOS source was trimmed from 3.45 to 3.35 um, which leaves 0.1 to 0.8 mV.
+
+Shapers and threshold
+---------------------
+
+Op-amp tail in triode at the low-pass input level
+   At VREF_CSA (0.62 V) the tail had 0.106 V across it against a saturation voltage of 0.126 V.
+   A wider lvt pair lowers its gate-source voltage, and the tail and its diode are wider.
+
+Bandpass moved by the impedance of VBL
+   The first bandpass had a centre gain of 1.47 at 3.63 MHz instead of 2.0 at 2.75 MHz, because
+   about 18 uA of signal current flowed into the VBL divider through a 10 kohm resistor and C1. The
+   impedance level was raised, C1 now returns to VSS and the gain divider is bypassed, so VBL moves
+   the response by 0.4%.
+
+SHOUT baseline offset
+   A systematic offset of -0.54 mV came from tail and sink currents at unequal drain voltages. The
+   second-stage width was trimmed, so the baseline sits within 0.4 mV of VBL at every corner. The
+   mismatch sigma of the baseline was 4.2 mV with small pair and mirror areas, and is 2.3 mV with
+   the present sizes.
+
+Bandpass compression at ss_cold
+   With a 15/1 mirror load the first-stage drain sat at 0.46 V, and a 130 k-electron pulse went out
+   of the bandpass input range (7.6% compression, 0.19 ns of walk from the shaper alone). A 60/1
+   mirror brings this to 0.7% and 0.05 ns.
+
+One compensation capacitor for both op-amps
+   A single Cc left the low-pass loop crossing at only 25.6 MHz (ss, 70 C). The op-amp takes its Cc
+   as a subcircuit parameter, 0.29 pF in the low-pass stage and 0.40 pF in the bandpass. A
+   second-stage nulling resistor of 5.6 kohm then gave the bandpass 48 degrees at ss_cold and is
+   now 2.8 kohm.
+
+Comparators and latches
+-----------------------
+
+Hold state that pulled both outputs low
+   The first hold of the zero-crossing latch was a 60 uA sink on one output, which dragged both
+   outputs low through the second-stage pair running backwards. The hold now steers the
+   second-stage tail current into one output, which sets ZCO low without changing the supply
+   current.
+
+Latch too strong and too slow
+   With a loop gain of 2.3, a slow first stage and a large second-stage pair, the hysteresis was
+   1.6 mV and the delay changed by 1.1 ns between 1.0 and 2.6 mV/ns ramps. Smaller second-stage
+   devices, 15 kohm first-stage loads and narrow second-stage loads bring this to 0.6 mV and
+   0.34 to 0.37 ns.
+
+Latch loop gain across corners
+   With a plain mirror in the latch tail the loop gain moved by about 20% over the corners. A
+   Widlar tail sets its current by the thermal voltage over a res_high_po resistor, so gm times the
+   load tracks, and the loop gain is 1.51 to 1.79.
+
+Arming comparator slow, offset, and pushing VTH
+   The first arming comparator took 20 ns at 5 mV of overdrive, with an offset sigma near 5 mV from
+   PMOS diode loads. It now has resistive loads and faster mirrors (7.8 ns, 1.3 mV sigma). Its
+   kickback lifted VTH by 12 mV just before the peak, so pulses 6 mV over the threshold did not
+   arm. Half-width neutralising devices and a 1.8 pF capacitor from VTH to VBL leave 1.6 mV.
+
+Channel and benches
+-------------------
+
+Two clock edges per cycle in the co-simulation
+   The logic counted every clock edge twice, so the two-flop synchronisers acted as one. An XSPICE
+   adc_bridge drives an unknown while its input lies between its two thresholds, and Verilog takes
+   0 to X and X to 1 as two rising edges. The input bridges now switch at one threshold, VDDD/2.
+
+Noise sizing and the logic in one run
+   Icarus runs only once in an ngspice process, so a deck with the logic can hold one analysis
+   only, and the operating point of a ``.noise`` run counts as one. The benches that need both
+   (``channel_edges``, ``channel_full``) run a preparation deck on the channel alone first, whose
+   figures (noise size, arming code, edge delay) become parameters of the main deck with the logic.
+   ``benches/two_pass.py`` runs the pair.
+
+Undefined latches at the operating point
+   With CLR low at the operating point the latches have no defined state, HIT can start high, and
+   the ``.noise`` run did not converge. Every channel bench without the logic holds CLR high for the
+   operating point, and releases it in the transient where the core must act.
+
+Transient noise that depended on the time step
+   A trrandom current that changed every 1 ns gave 2.4 times the intended SHOUT noise in the main
+   deck, whose time steps are shorter than the preparation's. With a new value every 5 ns both
+   runs resolve the waveform, and the noise in the main deck is within 10% of the ``.noise`` level.
+   Note also that trrandom gives nothing in a transient that follows an AC or noise analysis.
+
+A HIT from nowhere in one mismatch sample
+   In one of 30 mismatch samples HIT rose about 85 ns before the crossing of a 60 k-electron event,
+   with ZCO, ARM and CLR all low. The stored HIT latch flipped inside one 0.28 ns time step, as
+   the arming comparator began to switch: with the default relative tolerance of 1e-3 Newton's
+   solution at the new time point landed in the latch's other stable state. With a relative
+   tolerance of 1e-4 the same sample gives its edge at the crossing. The channel benches set it.

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readings that worked concrete cases by hand at
+the worst corner. A second reading of the plan and the specification found four more cases
+(R10 to R13). Each row gives the failing case, how bad it was, the fix now in the design, and the
+bench or run that covers it. Benches are under ``benches/`` and run through ``signoff``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 30 15
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 115 k pulse arms at code 20 while SHOUT is 80 mV above VBL. A full latch released there
+       regenerates to "above" and the preamplifier cannot overturn it at the crossing, so HIT never
+       rises and the channel stays armed until reset.
+     - breaks the function
+     - The zero-crossing latch is a cross-coupled pair on the second stage's load resistors with a
+       loop gain of 1.5 to 2, so it follows the sign of SHOUT and flips once. heron_ctrl clears ARM
+       after 64 clocks without a HIT.
+     - ``channel_edges`` (60 k event armed just under its peak); ``zc_offset`` prints the
+       hysteresis
+   * - R2
+     - The zero-crossing slope is the peak over about 83 ns (1.0 to 2.6 mV/ns), not 2.6 to
+       5.6 mV/ns, so the comparator allowance of the plan walks 1.5 to 2 ns.
+     - misses the walk row
+     - Slopes and jitter are carried per corner. Fixed error at the comparator input under 1.5 mV
+       and a delay change under 0.5 ns between 1.0 and 2.6 mV/ns ramps.
+     - ``walk``, ``jitter`` at every corner; ``zc_offset`` prints the delay at both ramps
+   * - R3
+     - With the gain in the low-pass stage its feedback factor is 0.094, so the loop closes at
+       5.6 MHz beside the shaping poles and the peaking time and gain miss their rows.
+     - misses peaking and gain
+     - Gain taken in the bandpass stage (centre gain 2), Cp1 0.6 pF for a feedback factor near
+       0.17, each op-amp compensated for its own loop.
+     - ``stability`` (lp_pm_deg, bq_pm_deg), ``gain`` (also prints the largest LP_OUT)
+   * - R4
+     - After power-up the railed preamplifier recovers only through the nA reset current, 0.1 to
+       0.4 ms before the first event can be seen.
+     - misses start-up
+     - An NMOS switch from IN to CSA_OUT, closed by RSTA while RST_N is low, settles the amplifier
+       as a follower. VRST comes from ten copies of Mf at 20 nA.
+     - ``startup`` at 0 and 10 nA of leakage
+   * - R5
+     - A test step that returns fast injects the opposite charge, and its second lobe can arm the
+       channel at code 31.
+     - breaks the test count
+     - The test step rises in 1 ns and returns in a ramp of at least 10 us. The armed time-out
+       frees the channel after a fast return.
+     - ``channel_full`` (fast return, channel free 1 us later)
+   * - R6
+     - With 1.7 mV rms at SHOUT, code 0 would arm continually and code 1 several hundred thousand
+       times a second.
+     - breaks "none from noise"
+     - Six pedestal units keep code 0 about 24 mV above VBL.
+     - ``channel_edges`` (noise-only interval at code 0, noise sized from ``.noise``);
+       ``threshold`` prints the code-0 level
+   * - R7
+     - A synchronised hit in the cycle that sees READ rise is lost or counted twice, and READ and
+       TEST had no synchroniser.
+     - one count per collision
+     - READ and TEST pass two flip-flops. In the READ cycle the counter restarts at 1 if a hit edge
+       arrives, else at 0.
+     - ``channel_full`` (a hit synchronised in the READ cycle, two reads)
+   * - R8
+     - The kit's flicker noise gives an input 1/f ENC near 600 e, not 300 e.
+     - budget figure wrong
+     - ENC and jitter rebudgeted; the jitter row binds the ENC near 1150 e.
+     - ``enc``, ``jitter`` at every corner
+   * - R9
+     - 1200 um at 1.4 uA/um is 1.68 mA, not 1.40 mA.
+     - budget figure wrong
+     - Input device near 1000 um at 1.4 mA.
+     - ``power``
+   * - R10
+     - While the zero-crossing latch is shorted its output is set by the offset of the stage
+       behind it. On a chip where that makes ZCO high, the rising ARM opens the HIT gate and
+       releases the latch together, so HIT fires about 100 ns before the crossing and again at it.
+     - breaks the function on some chips
+     - While ARM is low the latch is held in its ZCO-low state, the state a pulse above VBL gives,
+       and it is released from there.
+     - fixed-seed mismatch run of the core that counts HIT edges
+   * - R11
+     - HIT = ZCO and ARM follows ZCO. In pile-up SHOUT dips below VBL for 7 to 9 ns and rises again,
+       so HIT gives a pulse shorter than the clock and then a second edge from one arming.
+     - double edge in pile-up
+     - HIT is stored in a reset-dominant latch, set by ZCO and ARM and cleared only by CLR.
+     - ``channel_full`` (pile-up, HIT width); pile-up sweep with the second event stepped by 1 ns
+   * - R12
+     - The S-curve recovers the gain as VTH over the 50% point and Cinj. With the drawn values it
+       passes at the sign-off corners only because resistor and capacitor errors cancel; with
+       resistors high and capacitors low the error is 23%.
+     - production test wrong off the corners
+     - Not built yet. The production test will scale the drawn VTH and Cinj by per-chip readings
+       of a monitor resistor and a monitor MIM capacitor, and will also be run with the passives at
+       opposite corners.
+     - listed in ``signoff/pending``
+   * - R13
+     - The read-out had no defined first bit. The copy comes two or three clocks after READ rises,
+       so a tester with another READ phase reads the count doubled or halved.
+     - wrong counts on a tester
+     - READ must change on the falling edge of CLK. SDO then holds the MSB after the third rising
+       CLK edge that follows READ, and one bit follows on each later edge.
+     - ``channel_full`` reads with this timing
