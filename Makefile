@@ -3,10 +3,11 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/heron.toml
 IVERILOG ?= iverilog
+PYTHON ?= python3
 
 RTL := rtl/heron_ctrl.sv
 
-.PHONY: all rtl sim test signoff pending crossings clean
+.PHONY: all rtl sim pileup plots test signoff pending clean
 
 all: rtl
 
@@ -19,6 +20,18 @@ build/heron_ctrl: $(RTL)
 # typical event train with the count read-out
 sim: all
 	$(SIGNOFF) sim $(CONFIG) channel_full --corner tt
+	@grep -h "HIT edge" build/signoff/heron.sim.channel_full/spec/channel_full/tt/main.log
+
+# pile-up sweep, the second event stepped by 1 ns around the first crossing
+pileup: all
+	$(SIGNOFF) sim $(CONFIG) pileup --corner tt
+	@grep -h "^offset" build/signoff/heron.sim.pileup/spec/pileup/tt/main.log
+
+# datasheet plot of the shaped pulses
+plots: all
+	$(SIGNOFF) sim $(CONFIG) pulse_shapes --corner tt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib numpy
+	$(PYTHON) doc/plot_pulses.py build/signoff/heron.sim.pulse_shapes/spec/pulse_shapes/tt/pulse_shapes.txt doc/shout_pulses.png
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
@@ -26,8 +39,6 @@ signoff: all
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
-
-PYTHON ?= python3
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -82,6 +82,15 @@ while bit < 10
   let bit = bit + 1
 end
 
+* the edges, for the log
+let edge = 1
+while edge le hits_total
+  meas tran edge_time when v(hit)=0.9 rise=$&edge
+  let edge_us = edge_time*1e6
+  echo "HIT edge $&edge at $&edge_us us"
+  let edge = edge + 1
+end
+
 let errors = (hits_60k ne 1) + (hits_115k ne 1) + (hits_130k ne 1) + (hits_pileup lt 1) + (hits_pileup gt 2)
 let errors = errors + (arm_after_return gt 0.9) + (hits_after_return ne 1) + (hits_on_read ne 1)
 let errors = errors + (hit_width_ns lt 10) + (hit_width_ns gt 45)

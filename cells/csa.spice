@@ -1,7 +1,7 @@
 * charge-sensitive preamplifier
 .subckt csa IN CSA_OUT PZ VBP VBPC VBNC VRST RSTA VDDA VSS
 
-* input device, 1000 um / 0.5 um at 1.94 mA, near the white-noise optimum against 12 pF
+* input device, 1000 um / 0.5 um at 1.9 mA, near the white-noise optimum against 12 pF
 XM1A N1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 XM1B N1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 XM1C N1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
@@ -15,8 +15,8 @@ XM1J N1 IN VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=20 ad=14.5 as=15.95 pd
 
 * source into the input drain, 90 fingers of the 20 uA bias unit
 * Its 0.3 V overdrive keeps its gm near a third of the input device. The
-* current was raised from 1.26 mA to 1.8 mA because the closed loop, which
-* crosses over at (N + 1) Cin / gm1, was the slowest pole ahead of the shaper.
+* preamplifier's closed-loop rise, about (N + 1) Cin / gm1, adds to the
+* shaper's peaking time, so the input device runs at 1.9 mA.
 XMSA N1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=45 L=1 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
 XMSB N1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=45 L=1 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9
 XMSC N1 VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=45 L=1 nf=9 ad=7.25 as=7.25 pd=52.9 ps=52.9

@@ -31,7 +31,7 @@ XM6 OUT D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=104 L=0.5 ad=30.16 as=30.16 pd=20
 
 * compensation: Rz 4.3 kohm against 1/gm of 0.7 kohm for XM6 puts a left-half-plane
 * zero near 110 MHz (bandpass Cc) to 140 MHz (low-pass Cc), which lifts the phase
-* margin at the loop crossovers by 5 to 7 degrees
+* margin at the loop crossovers by 3 to 7 degrees
 XRZ D2 CZ VSS sky130_fd_pr__res_high_po w=1 l=12
 XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 W={comp_side} L={comp_side}
 .ends opamp

@@ -6,6 +6,10 @@
 * Cc 0.33 pF
 XAMP VREF_CSA LP_IN AMP_OUT IB_LP VDDA VSS opamp comp_side=12.6
 
+* The chain is tuned behind the real preamplifier, whose closed-loop rise adds
+* about 8 ns to the peaking time and takes about 18% of the peak. Behind an
+* ideal step the shaper alone peaks at 30 ns with 18 mV/fC.
+
 * Rp1 79.9 kohm, Rp1 Cp1 = 40 ns
 XRP1 LP_OUT LP_IN VSS sky130_fd_pr__res_high_po w=1 l=244
 * Cp1 0.50 pF: gain Cpz/Cp1 = 5, feedback factor 0.145 with Cpz and the pair on LP_IN

@@ -37,6 +37,28 @@ VREF_CSA above IN
 Shapers and threshold
 ---------------------
 
+Peaking time of 48 ns behind the real preamplifier
+   The shaper was first tuned to 37 ns behind an ideal step. Behind the real preamplifier the
+   chain peaked at 48.2 ns with 13.1 mV/fC at tt (56 ns at ss_cold), because the preamplifier's
+   closed loop is slow. Its rise goes as (N + 1) Cin / gm1, with N + 1 = 11 from the pole-zero
+   capacitor on its output and Cin near 15 pF, and CSA_OUT took 10.7 ns from 10 to 90%. About
+   18 ns of delay from the preamplifier and the two op-amp loops does not scale with the shaper.
+   More input current alone barely helped (0.6 mA more gave 46.6 ns), because the low-pass input
+   looks like about 1.3 kohm in series with Cpz and the input device's output conductance diverts
+   part of the signal current from the cascode. The shaper time constants are now 0.66 of the
+   first ones, with the gain split between a smaller Cp1 (0.5 pF, stage gain 5) and a bandpass
+   centre gain of 2.6, and the input device runs at 1.9 mA. The chain peaks at 38.2 ns with
+   14.9 mV/fC at tt, for 4.74 mW.
+
+Low-pass phase margin after the retune
+   The faster low-pass stage had 56.6 degrees at ff_hot. Its Cc went to 0.33 pF and the nulling
+   resistor to 4.3 kohm, for 61.7 degrees.
+
+Preamplifier margin flattered by an ideal virtual ground
+   With an ideal source standing in for the low-pass input, the preamplifier loop read 120 to 126
+   degrees at 1 pF. The real low-pass input is resistive above a few MHz, and with it the margin is
+   86 to 102 degrees. The stability bench now loads the preamplifier with the real stages.
+
 Op-amp tail in triode at the low-pass input level
    At VREF_CSA (0.62 V) the tail had 0.106 V across it against a saturation voltage of 0.126 V.
    A wider lvt pair lowers its gate-source voltage, and the tail and its diode are wider.

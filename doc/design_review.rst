@@ -36,8 +36,8 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - With the gain in the low-pass stage its feedback factor is 0.094, so the loop closes at
        5.6 MHz beside the shaping poles and the peaking time and gain miss their rows.
      - misses peaking and gain
-     - Gain taken in the bandpass stage (centre gain 2), Cp1 0.6 pF for a feedback factor near
-       0.17, each op-amp compensated for its own loop.
+     - Gain shared with the bandpass stage (centre gain 2.6), Cp1 0.5 pF for a feedback factor
+       near 0.15, each op-amp compensated for its own loop.
      - ``stability`` (lp_pm_deg, bq_pm_deg), ``gain`` (also prints the largest LP_OUT)
    * - R4
      - After power-up the railed preamplifier recovers only through the nA reset current, 0.1 to
@@ -84,13 +84,15 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - breaks the function on some chips
      - While ARM is low the latch is held in its ZCO-low state, the state a pulse above VBL gives,
        and it is released from there.
-     - fixed-seed mismatch run of the core that counts HIT edges
+     - ``edges_mismatch``, a project row: HIT edges of a photopeak and a 60 k event over 30
+       fixed-seed mismatch samples
    * - R11
      - HIT = ZCO and ARM follows ZCO. In pile-up SHOUT dips below VBL for 7 to 9 ns and rises again,
        so HIT gives a pulse shorter than the clock and then a second edge from one arming.
      - double edge in pile-up
      - HIT is stored in a reset-dominant latch, set by ZCO and ARM and cleared only by CLR.
-     - ``channel_full`` (pile-up, HIT width); pile-up sweep with the second event stepped by 1 ns
+     - ``channel_full`` (pile-up, HIT width); ``make pileup`` steps the second event by 1 ns from
+       10 ns before to 2 ns after the first crossing
    * - R12
      - The S-curve recovers the gain as VTH over the 50% point and Cinj. With the drawn values it
        passes at the sign-off corners only because resistor and capacitor errors cancel; with

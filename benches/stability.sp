@@ -1,0 +1,156 @@
+HERON loop stability: preamplifier, low-pass and bandpass stages
+.param cdet=12p
+
+* supplies and bias
+VDDA vdda 0 {vdd}
+IBIAS 0 ibias 10u
+Xbias ibias vbp vbpc vbnc vrst vref_csa vbl ib_lp ib_bq ib_arm ib_zc ib_dac vdda 0 bias
+
+* stand-in diode loads on the comparators' bias outputs
+XDZC ib_zc ib_zc 0 0 sky130_fd_pr__nfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XDARM ib_arm ib_arm 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* threshold DAC at code 0 for its constant current into VBL
+XDAC 0 0 0 0 0 vth vbl ib_dac vdda 0 threshold_dac
+
+* sensor and injection capacitor
+CDET in 0 {cdet}
+XCINJ inj in sky130_fd_pr__cap_mim_m3_1 W=7.07 L=7.07
+VINJ inj 0 0
+
+* preamplifier, start-up switch open, loaded by the shaper as in the channel
+* The low-pass stage's input looks resistive above a few MHz (about 1/(Cp1 wt)),
+* so the loop gain flattens near its crossover. With 1 pF this gives less phase
+* margin than an ideal virtual ground on PZ would.
+VRSTA rsta 0 0
+Xcsa in csa_out pz vbp vbpc vbnc vrst rsta vdda 0 csa
+XLP pz lp_out vref_csa ib_lp vdda 0 shaper_lp
+XBQ lp_out shout vbl ib_bq vdda 0 shaper_bq
+XCLD shout 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+* estimated wire loads
+CW_IN in 0 30f
+CW_CSA_OUT csa_out 0 20f
+CW_PZ pz 0 20f
+CW_LP_OUT lp_out 0 20f
+
+.include $ROOT/cells/shaper_lp.spice
+.include $ROOT/cells/shaper_bq.spice
+
+* The loop closes inside the cell (Cf, Mf and the input gates share IN), so it
+* cannot be opened from outside. We take Bode's return ratio of the input
+* device instead: a shunt current into its drain node gives H = v(in)/i, and
+* T = gm*H/(1 - gm*H). Nothing is broken, so the DC point and loading are exact.
+ITEST 0 xcsa.n1 dc 0 ac 1
+
+* low-pass and bandpass loops, each in a copy of its stage with the bias of its own
+.param vlp=0 ilp=0 vbq=0 ibq=0 rcsa=50
+
+* bias cell with the bench's 10 uA reference; the comparators' bias outputs end
+* in stand-in diodes
+ISBIAS 0 s_ibias 10u
+XSbias s_ibias s_vbp s_vbpc s_vbnc s_vrst s_vref s_vbl s_ib_lp s_ib_bq s_ib_arm s_ib_zc s_ib_dac vdda 0 bias
+XSDARM s_ib_arm s_ib_arm 0 0 sky130_fd_pr__nfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSDZC s_ib_zc s_ib_zc 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* threshold DAC at code 0 for its constant current into VBL
+XSDAC 0 0 0 0 0 s_vth s_vbl s_ib_dac vdda 0 threshold_dac
+
+* CSA_OUT stand-in behind Cpz
+* A stiff source is the low-pass loop's worst case. Driven by the real
+* preamplifier the loop keeps 20 to 25 degrees more phase margin.
+VSCSA s_src 0 0.62
+RSCSA s_src s_csa_out {rcsa}
+XSCPZ s_csa_out s_lp_in sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
+
+* Middlebrook's double injection: a series voltage and a shunt current go in, in
+* turn, at the op-amp output, which is not a one-way point (it drives the network
+* and the next stage). Both sources are zero at DC, so the operating point and
+* every load stay as in the channel.
+
+* low-pass stage, opened at the op-amp output
+XSLP s_lp_in s_lp_out s_lpa s_vref s_ib_lp vdda 0 shaper_lp_open
+VSLPB s_lp_out s_lpa dc 0 ac {vlp}
+ISLPB 0 s_lp_out dc 0 ac {ilp}
+
+* bandpass stage, opened at the op-amp output
+XSBQ s_lp_out s_shout s_bqa s_vbl s_ib_bq vdda 0 shaper_bq_open
+VSBQB s_shout s_bqa dc 0 ac {vbq}
+ISBQB 0 s_shout dc 0 ac {ibq}
+
+* comparator gates and wiring on SHOUT, 53 fF
+XSCLD s_shout 0 sky130_fd_pr__cap_mim_m3_1 W=5 L=5
+
+.control
+set num_threads=1
+op
+let gm1 = @m.xcsa.xm1a.msky130_fd_pr__nfet_01v8[gm] + @m.xcsa.xm1b.msky130_fd_pr__nfet_01v8[gm] + @m.xcsa.xm1c.msky130_fd_pr__nfet_01v8[gm] + @m.xcsa.xm1d.msky130_fd_pr__nfet_01v8[gm] + @m.xcsa.xm1e.msky130_fd_pr__nfet_01v8[gm] + @m.xcsa.xm1f.msky130_fd_pr__nfet_01v8[gm] + @m.xcsa.xm1g.msky130_fd_pr__nfet_01v8[gm] + @m.xcsa.xm1h.msky130_fd_pr__nfet_01v8[gm] + @m.xcsa.xm1i.msky130_fd_pr__nfet_01v8[gm] + @m.xcsa.xm1j.msky130_fd_pr__nfet_01v8[gm]
+let gm1_ms = gm1*1000
+echo "csa_gm1_ms = $&gm1_ms"
+
+* The low end of T is ill-conditioned because gm*H lies within 1/T of one, so
+* the sweep starts at 100 kHz and the phase is read wrapped.
+ac dec 100 100k 10g
+let gh = op1.gm1*v(in)
+let loop = gh/(1 - gh)
+let loop_db = db(loop)
+let loop_ph = 180/pi*ph(loop)
+meas ac csa_ugf when loop_db=0 fall=last
+meas ac csa_ph_ugf find loop_ph at=csa_ugf
+let csa_pm_deg = 180 - abs(csa_ph_ugf)
+let csa_ugf_mhz = csa_ugf/1e6
+echo "csa_ugf_mhz = $&csa_ugf_mhz"
+echo "csa_pm_deg = $&csa_pm_deg"
+
+save v(s_lp_out) v(s_lpa) i(vslpb) v(s_shout) v(s_bqa) i(vsbqb)
+
+* low-pass loop, voltage then current injection
+alterparam vlp=1
+reset
+ac dec 40 10k 2g
+let lp_tv = -v(s_lpa)/v(s_lp_out)
+alterparam vlp=0
+alterparam ilp=1
+reset
+ac dec 40 10k 2g
+let lp_ti = i(vslpb)/(1 - i(vslpb))
+alterparam ilp=0
+
+* bandpass loop
+alterparam vbq=1
+reset
+ac dec 40 10k 2g
+let bq_tv = -v(s_bqa)/v(s_shout)
+alterparam vbq=0
+alterparam ibq=1
+reset
+ac dec 40 10k 2g
+let bq_ti = i(vsbqb)/(1 - i(vsbqb))
+
+* T = (Tv Ti - 1)/(Tv + Ti + 2); Tv = -v(op-amp side)/v(network side), and
+* Ti = -i1/i2 with i1 the current from the op-amp into the network and i2 the
+* network's whole current. The four runs are plots ac2 to ac5.
+let lp_t = (ac2.lp_tv*ac3.lp_ti - 1)/(ac2.lp_tv + ac3.lp_ti + 2)
+let bq_t = (ac4.bq_tv*bq_ti - 1)/(ac4.bq_tv + bq_ti + 2)
+let lp_mag = db(lp_t)
+let bq_mag = db(bq_t)
+let lp_ph = 180/pi*cph(lp_t)
+let bq_ph = 180/pi*cph(bq_t)
+
+* phase margin at the last 0 dB crossing, phase referred to its low-frequency branch
+meas ac lp_fc_hz when lp_mag=0 fall=last
+meas ac bq_fc_hz when bq_mag=0 fall=last
+meas ac lp_ph_fc find lp_ph at=lp_fc_hz
+meas ac bq_ph_fc find bq_ph at=bq_fc_hz
+meas ac lp_ph_low find lp_ph at=10k
+meas ac bq_ph_low find bq_ph at=10k
+let lp_pm = 180 + lp_ph_fc - 360*floor((lp_ph_low + 180)/360)
+let bq_pm = 180 + bq_ph_fc - 360*floor((bq_ph_low + 180)/360)
+let lp_fc_mhz = lp_fc_hz/1e6
+let bq_fc_mhz = bq_fc_hz/1e6
+echo "lp_pm_deg = $&lp_pm"
+echo "bq_pm_deg = $&bq_pm"
+echo "lp_crossover_mhz = $&lp_fc_mhz"
+echo "bq_crossover_mhz = $&bq_fc_mhz"
+.endc
+.end
