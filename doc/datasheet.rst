@@ -85,3 +85,9 @@ clocks.
 For example, with READ rising at the falling edge at 100 ns (clock rising at 5, 15, 25 ns, ...),
 the copy happens at the rising edge at 125 ns, the MSB is read after it, and the LSB after the
 rising edge at 215 ns.
+
+Performance
+-----------
+
+The figures of every row of the specification, with the corner of the worst case and the run that
+made them, are in the results table of the README. All of them come from the schematic so far.

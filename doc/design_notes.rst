@@ -144,3 +144,20 @@ A HIT from nowhere in one mismatch sample
    the arming comparator began to switch: with the default relative tolerance of 1e-3 Newton's
    solution at the new time point landed in the latch's other stable state. With a relative
    tolerance of 1e-4 the same sample gives its edge at the crossing. The channel benches set it.
+
+A photopeak that did not arm at the top code
+   The first ``channel_edges`` bench put its photopeak event at code 31 and expected one edge at
+   every corner. At ss_cold the LSB is 4.34 mV, so VTH at code 31 is 160.8 mV, and the 115 k
+   event peaks at 163.0 mV. The arming comparator did not fire on 2.3 mV of peak overdrive, ARM
+   stayed low, and there was no HIT, which is what the channel should do with an event it does not
+   arm. The bench's expectation was wrong, not the channel. The event at code 31 now only has to
+   give one edge per arming, and a second photopeak event at code 16, more than 60 mV over its
+   threshold at every corner, must arm and give its edge near the crossing. Note that an event
+   needs a few mV of peak overdrive to arm, so the threshold seen by a pulse sits slightly above
+   VTH.
+
+Noise that settles after it starts
+   The transient noise at SHOUT was about twice the ``.noise`` level over the first 4 us after the
+   seeded noise current starts, and within 10% of it after that. Both the calibration in the
+   preparation deck and the check in the main deck now take the noise level only after it has
+   settled. The count of false edges still covers the whole noise interval.

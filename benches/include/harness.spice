@@ -31,13 +31,18 @@ R3 s3 THR3 50
 R4 s4 THR4 50
 .ends code_pins
 
-* three codes in turn, changed at t_b and t_c
-.subckt code_steps THR0 THR1 THR2 THR3 THR4 code_a=0 code_b=0 code_c=0 t_b=1 t_c=2
-V0 s0 0 PWL(0 {code_bit(code_a, 1)} {t_b} {code_bit(code_a, 1)} {t_b + 1n} {code_bit(code_b, 1)} {t_c} {code_bit(code_b, 1)} {t_c + 1n} {code_bit(code_c, 1)})
-V1 s1 0 PWL(0 {code_bit(code_a, 2)} {t_b} {code_bit(code_a, 2)} {t_b + 1n} {code_bit(code_b, 2)} {t_c} {code_bit(code_b, 2)} {t_c + 1n} {code_bit(code_c, 2)})
-V2 s2 0 PWL(0 {code_bit(code_a, 4)} {t_b} {code_bit(code_a, 4)} {t_b + 1n} {code_bit(code_b, 4)} {t_c} {code_bit(code_b, 4)} {t_c + 1n} {code_bit(code_c, 4)})
-V3 s3 0 PWL(0 {code_bit(code_a, 8)} {t_b} {code_bit(code_a, 8)} {t_b + 1n} {code_bit(code_b, 8)} {t_c} {code_bit(code_b, 8)} {t_c + 1n} {code_bit(code_c, 8)})
-V4 s4 0 PWL(0 {code_bit(code_a, 16)} {t_b} {code_bit(code_a, 16)} {t_b + 1n} {code_bit(code_b, 16)} {t_c} {code_bit(code_b, 16)} {t_c + 1n} {code_bit(code_c, 16)})
+* four codes in turn, changed at t_b, t_c and t_d
+.subckt code_steps THR0 THR1 THR2 THR3 THR4 code_a=0 code_b=0 code_c=0 code_d=0 t_b=1 t_c=2 t_d=3
+V0 s0 0 PWL(0 {code_bit(code_a, 1)} {t_b} {code_bit(code_a, 1)} {t_b + 1n} {code_bit(code_b, 1)} {t_c} {code_bit(code_b, 1)} {t_c + 1n} {code_bit(code_c, 1)}
++ {t_d} {code_bit(code_c, 1)} {t_d + 1n} {code_bit(code_d, 1)})
+V1 s1 0 PWL(0 {code_bit(code_a, 2)} {t_b} {code_bit(code_a, 2)} {t_b + 1n} {code_bit(code_b, 2)} {t_c} {code_bit(code_b, 2)} {t_c + 1n} {code_bit(code_c, 2)}
++ {t_d} {code_bit(code_c, 2)} {t_d + 1n} {code_bit(code_d, 2)})
+V2 s2 0 PWL(0 {code_bit(code_a, 4)} {t_b} {code_bit(code_a, 4)} {t_b + 1n} {code_bit(code_b, 4)} {t_c} {code_bit(code_b, 4)} {t_c + 1n} {code_bit(code_c, 4)}
++ {t_d} {code_bit(code_c, 4)} {t_d + 1n} {code_bit(code_d, 4)})
+V3 s3 0 PWL(0 {code_bit(code_a, 8)} {t_b} {code_bit(code_a, 8)} {t_b + 1n} {code_bit(code_b, 8)} {t_c} {code_bit(code_b, 8)} {t_c + 1n} {code_bit(code_c, 8)}
++ {t_d} {code_bit(code_c, 8)} {t_d + 1n} {code_bit(code_d, 8)})
+V4 s4 0 PWL(0 {code_bit(code_a, 16)} {t_b} {code_bit(code_a, 16)} {t_b + 1n} {code_bit(code_b, 16)} {t_c} {code_bit(code_b, 16)} {t_c + 1n} {code_bit(code_c, 16)}
++ {t_d} {code_bit(code_c, 16)} {t_d + 1n} {code_bit(code_d, 16)})
 R0 s0 THR0 50
 R1 s1 THR1 50
 R2 s2 THR2 50

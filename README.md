@@ -27,7 +27,39 @@ timing jitter at the 511 keV photopeak (115 k electrons).
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/heron.toml` (run RUN_NAME), all on the schematic: the core is
+not drawn yet, so jitter and walk use the schematic core. Each row was run at tt (27 C, 1.8 V),
+ss_cold (0 C, 1.71 V, passives high) and ff_hot (70 C, 1.89 V, passives low) unless it says
+otherwise, and the worst corner is given.
+
+| Figure | Specification | Result | Worst at |
+|---|---|---|---|
+| ENC, 12 pF, detector noise excluded (.noise) | at most 1600 e (stretch 1100 e) | 754 to 958 e | ff_hot |
+| Gain at SHOUT, fast injected step | 12 to 18 mV/fC | 13.9 to 15.5 mV/fC | ss_cold |
+| Peaking time | 30 to 45 ns at tt | 38.2 ns | tt |
+| Jitter at 115 k electrons, estimate from .noise over the slope | at most 1.2 ns | 0.855 to 0.897 ns | ff_hot |
+| Walk, 60 k to 130 k electrons | at most 1.5 ns (stretch 0.8 ns) | 0.044 to 0.088 ns | ff_hot |
+| Zero-crossing comparator offset sigma, 30 samples at tt | at most 4 mV | 1.15 mV | tt |
+| Threshold LSB | 3 to 5 mV | 3.62 to 4.34 mV | ff_hot |
+| Threshold DNL, 30 samples at tt | at most 0.5 LSB | 0.12 LSB | tt |
+| Threshold monotonic, 30 samples at tt | every sample | every sample | |
+| Channel power at 1.8 V, tt | at most 5.5 mW | 4.74 mW | tt |
+| Event train with count read-out, tt | 0 errors | 0 | tt |
+| One edge per armed event, none from sub-threshold pulses or noise | 0 errors | FUNCTION_CORNERS | |
+| Loop phase margin: preamplifier at 1 pF and 12 pF, low-pass, bandpass | at least 45 deg | 86, 62, 78 deg | ss_cold, ff_hot, ff_hot |
+| Power-up from 0 V, with and without 10 nA leakage | 0 errors | 0 | |
+| HIT edges over 30 mismatch samples at tt (project row) | 0 errors | 0 | |
+
+The model, the production test on it, the logic's own bench and its OpenROAD flow are not built
+yet. They, and every other open item, are listed in `signoff/pending`.
+
+A pile-up sweep (`make pileup`, tt, schematic) stepped a second photopeak event from 10 ns before
+to 2 ns after the first one's crossing, 1 ns at a time. Every pair gave two edges, each held 22 to
+27 ns until CLR.
+
+![Shaped pulses](doc/shout_pulses.png)
+
+The figure comes from `make plots` (schematic, tt).
 
 ## Using it
 
