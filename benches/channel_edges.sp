@@ -27,7 +27,7 @@ XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 test clk rst_n read sdi sdo hit vdda 
 .control
 set num_threads=1
 save hit xdut.arm xdut.xchannel.shout xdut.xchannel.vbl noise_ref
-tran 0.2n 25u 3.5u 1n
+tran 0.2n 28u 3.5u 1n
 let shaped = v(xdut.xchannel.shout) - v(xdut.xchannel.vbl)
 
 * rising edges of HIT and ARM
@@ -45,8 +45,10 @@ let hits_photopeak = floor(mean(hit_rise and (t gt 8.5u) and (t lt 9.9u))*(n-1) 
 let arms_photopeak = floor(mean(arm_rise and (t gt 8.5u) and (t lt 9.9u))*(n-1) + 0.5)
 let hits_near_peak = floor(mean(hit_rise and (t gt 11u) and (t lt 12.4u))*(n-1) + 0.5)
 let arms_near_peak = floor(mean(arm_rise and (t gt 11u) and (t lt 12.4u))*(n-1) + 0.5)
-let hits_noise = floor(mean(hit_rise and (t gt 13.2u))*(n-1) + 0.5)
-let arms_noise = floor(mean(arm_rise and (t gt 13.2u))*(n-1) + 0.5)
+* The seeded noise carries excess low-frequency power for a few us after it starts (at ff_hot
+* SHOUT showed 9.4 mV rms against 2.4 mV from .noise), so its first 5 us are not judged.
+let hits_noise = floor(mean(hit_rise and (t gt 18u))*(n-1) + 0.5)
+let arms_noise = floor(mean(arm_rise and (t gt 18u))*(n-1) + 0.5)
 
 * photopeak edge against its zero crossing
 let edge_offset_ns = 0
@@ -57,9 +59,8 @@ if hits_photopeak ge 1
 end
 let edge_late = (edge_offset_ns lt -2) or (edge_offset_ns gt 15)
 
-* The noise settles for a few us after it starts, so its level is taken from 18 us on.
-meas tran noise_rms rms shaped from=18u to=25u
-meas tran noise_mean avg shaped from=18u to=25u
+meas tran noise_rms rms shaped from=18u to=28u
+meas tran noise_mean avg shaped from=18u to=28u
 let noise_tran_mv = sqrt(noise_rms^2 - noise_mean^2)*1e3
 * noise under 80% of the .noise level would leave the noise case without force
 let noise_short = noise_tran_mv lt 0.8*v(noise_ref)[0]

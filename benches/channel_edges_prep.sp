@@ -12,7 +12,7 @@ RINJ inj_src inj 50
 
 * 60 k-electron event, then a unit-size noise current for the calibration of the transient noise
 XP60 in detector_pulse t0=1u ne=60000
-INOISE 0 in dc 0 trrandom(2 5n 2u 20n 0)
+INOISE 0 in dc 0 trrandom(2 5n 1.5u 20n 0)
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta arm hit vdda vddd 0 channel
 
@@ -20,14 +20,14 @@ XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta arm hit vdda vddd 0 channel
 set num_threads=1
 let unit_sigma_a = 20n
 save xdut.shout xdut.vbl xdut.vth
-tran 0.2n 10u 0 1n
+tran 0.2n 12u 0 1n
 let shaped = v(xdut.shout) - v(xdut.vbl)
 meas tran rest avg shaped from=0.8u to=1u
 meas tran peak max shaped from=1u to=1.3u
 let threshold_level = v(xdut.vth) - v(xdut.vbl)
 meas tran threshold avg threshold_level from=0.8u to=1u
-meas tran unit_rms rms shaped from=5u to=10u
-meas tran unit_mean avg shaped from=5u to=10u
+meas tran unit_rms rms shaped from=6.5u to=12u
+meas tran unit_mean avg shaped from=6.5u to=12u
 let peak_60k_mv = (peak - rest)*1e3
 let lsb_mv = threshold*1e3/37
 let code_near_peak = floor(peak_60k_mv/lsb_mv) - 7
