@@ -27,7 +27,7 @@ timing jitter at the 511 keV photopeak (115 k electrons).
 
 ## Results
 
-Figures from `signoff run signoff/heron.toml` (run RUN_NAME), all on the schematic: the core is
+Figures from `signoff run signoff/heron.toml` (the CI run of commit 21d9838), all on the schematic: the core is
 not drawn yet, so jitter and walk use the schematic core. Each row was run at tt (27 C, 1.8 V),
 ss_cold (0 C, 1.71 V, passives high) and ff_hot (70 C, 1.89 V, passives low) unless it says
 otherwise, and the worst corner is given.
@@ -45,7 +45,7 @@ otherwise, and the worst corner is given.
 | Threshold monotonic, 30 samples at tt | every sample | every sample | |
 | Channel power at 1.8 V, tt | at most 5.5 mW | 4.74 mW | tt |
 | Event train with count read-out, tt | 0 errors | 0 | tt |
-| One edge per armed event, none from sub-threshold pulses or noise | 0 errors | FUNCTION_CORNERS | |
+| One edge per armed event, none from sub-threshold pulses or noise | 0 errors | 0 at every corner | |
 | Loop phase margin: preamplifier at 1 pF and 12 pF, low-pass, bandpass | at least 45 deg | 86, 62, 78 deg | ss_cold, ff_hot, ff_hot |
 | Power-up from 0 V, with and without 10 nA leakage | 0 errors | 0 | |
 | HIT edges over 30 mismatch samples at tt (project row) | 0 errors | 0 | |
