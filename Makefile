@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 RTL := rtl/heron_ctrl.sv
 
-.PHONY: all rtl sim pileup plots test signoff pending clean
+.PHONY: all rtl sim pileup plots crossings test signoff pending clean
 
 all: rtl
 
@@ -32,6 +32,21 @@ plots: all
 	$(SIGNOFF) sim $(CONFIG) pulse_shapes --corner tt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib numpy
 	$(PYTHON) doc/plot_pulses.py build/signoff/heron.sim.pulse_shapes/spec/pulse_shapes/tt/pulse_shapes.txt doc/shout_pulses.png
+
+# short benches of every block at the crossing corners, outside CI
+CROSSINGS := ss_hot ff_cold ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := stability threshold zc_offset gain enc jitter walk channel_edges startup
+JOBS ?= 8
+
+crossings: all
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@status=0; printf '%s\n' $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(bench):$(corner))) | \
+	  xargs -P $(JOBS) -I{} sh -c 'bench=$${1%%:*}; corner=$${1##*:}; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	    --out build/crossings/$$bench-$$corner > build/crossings/$$bench-$$corner.log 2>&1' _ {} || status=$$?; \
+	  grep -h "^row" build/crossings/*.log | sort; \
+	  grep -h "^zc_offset" build/crossings/*.log; \
+	  exit $$status
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

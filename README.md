@@ -57,6 +57,17 @@ A pile-up sweep (`make pileup`, tt, schematic) stepped a second photopeak event 
 to 2 ns after the first one's crossing, 1 ns at a time. Every pair gave two edges, each held 22 to
 27 ns until CLR.
 
+`make crossings` ran the short benches of every block once, outside CI, at the crossings of the
+specification's ranges (ss at 70 C and 1.71 V, ff at 0 C and 1.89 V, ff at 70 C and 1.71 V, and
+passives against transistors at ss 0 C and ff 70 C), on the schematic, with the circuits of commit
+21d9838.
+Every row held there (ENC 831 to 961 e, gain 13.7 to 16.0 mV/fC, jitter 0.79 to 0.98 ns, walk 0.06
+to 0.28 ns, LSB 3.25 to 4.83 mV, phase margins at least 61 degrees, function and start-up 0
+errors), except the peaking time, which the specification holds at tt only. It is 30.6 to 47.2 ns
+there, 47.2 ns at ss 70 C and at ff 70 C with high passives. The zero-crossing comparator's delay
+change between 1.0 and 2.6 mV/ns ramps, which is not a row, reached 0.50 ns at ss 0 C with low
+passives.
+
 ![Shaped pulses](doc/shout_pulses.png)
 
 The figure comes from `make plots` (schematic, tt).
