@@ -14,7 +14,9 @@ RINJ inj_src inj 50
 XP60 in detector_pulse t0=1u ne=60000
 INOISE 0 in dc 0 trrandom(2 5n 1.5u 20n 0)
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta arm hit vdda vddd 0 channel
+XLOOP zpre zfast loop_pins
+
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

@@ -12,7 +12,9 @@ RINJ inj_src inj 50
 
 XPEAK in detector_pulse t0=1u ne=115000
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta arm hit vdda vddd 0 channel
+XLOOP zpre zfast loop_pins
+
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

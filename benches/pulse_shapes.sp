@@ -14,7 +14,9 @@ XP60 in detector_pulse t0=1u ne=60000
 XP115 in detector_pulse t0=4u ne=115000
 XP130 in detector_pulse t0=7u ne=130000
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta arm hit vdda vddd 0 channel
+XLOOP zpre zfast loop_pins
+
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

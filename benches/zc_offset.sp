@@ -22,7 +22,7 @@ VEN ensrc 0 PWL(0 0 200n 0 200.5n {vddd} 5200n {vddd} 5200.5n 0 5400n 0 5400.5n 
 + 5700n {vddd} 5700.5n 0 5900n 0 5900.5n {vddd})
 REN ensrc en 50
 
-XDUT inp vbl en zco ib vdda 0 zc_comp
+XDUT inp vbl en vddd 0 zref zco ib vdda 0 zc_comp
 
 * next stage: the HIT latch input of arm_latch, held clear
 VCLR clr 0 {vddd}

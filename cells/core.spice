@@ -1,7 +1,7 @@
 * drawn core: arming comparator, zero-crossing comparator and latches
-.subckt core SHOUT VBL VTH CLR ARM HIT IB_ARM IB_ZC VDDA VDDD VSS
+.subckt core SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS
 Xarming SHOUT VTH ARMT IB_ARM VDDA VSS arm_comp
-Xcrossing SHOUT VBL ARM ZCO IB_ZC VDDA VSS zc_comp
+Xcrossing SHOUT VBL ARM ZPRE ZFAST ZREF ZCO IB_ZC VDDA VSS zc_comp
 Xlatch ARMT CLR ZCO ARM HIT VDDD VSS arm_latch
 
 * VTH filter. The threshold resistor leaves VTH at 40 kohm, and the arming pair's

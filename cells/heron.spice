@@ -1,7 +1,7 @@
 * HERON channel with its control logic
 .subckt heron IN INJ IBIAS THR0 THR1 THR2 THR3 THR4 TEST CLK RST_N READ SDI SDO HIT VDDA VDDD VSS
 
-Xchannel IN INJ IBIAS THR0 THR1 THR2 THR3 THR4 CLR RSTA ARM HIT VDDA VDDD VSS channel
+Xchannel IN INJ IBIAS THR0 THR1 THR2 THR3 THR4 CLR RSTA RSTA VSS ARM HIT VDDA VDDD VSS channel
 
 * heron_ctrl in Icarus
 * The input bridges switch at one threshold, VDDD/2, because a bridge output that passes through

@@ -1,5 +1,5 @@
 * zero-crossing comparator
-.subckt zc_comp INP INN EN OUT IB VDDA VSS
+.subckt zc_comp INP VBL EN PRE FAST ZREF OUT IB VDDA VSS
 
 * bias diode, 10 uA
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -9,8 +9,8 @@ XMT1 tail1 IB VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=2 ad=17.4 as=17.4 pd=120.6 
 * two W 40 L 1 fingers a side for a pair offset sigma near 0.8 mV
 XM1P1 p1 INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM1P2 p1 INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM1N1 n1 INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM1N2 n1 INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM1N1 n1 ZREF tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM1N2 n1 ZREF tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 15 kohm for a 0.45 V drop. A larger R lets the second stage's gate-drain
 * capacitance slow the latch and makes the delay depend on the ramp slope.
 XR1P VDDA p1 VSS sky130_fd_pr__res_high_po w=1.41 l=63.9
@@ -58,4 +58,7 @@ XMI1P zcb cmp VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XMI1N zcb cmp VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMI2P OUT zcb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2N OUT zcb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference hold and precharge to VBL
+XCREF ZREF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XMPRE ZREF PRE VBL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -62,6 +62,14 @@ RREAD s_read READ 50
 RSDI s_sdi SDI 50
 .ends control_pins
 
+* ZREF loop pins of the channel alone, through 50 ohm: precharge held, fast trim off
+.subckt loop_pins ZPRE ZFAST
+VPRE s_pre 0 {vddd}
+VFAST s_fast 0 0
+RPRE s_pre ZPRE 50
+RFAST s_fast ZFAST 50
+.ends loop_pins
+
 * sensor, 12 pF
 CDET in 0 12p
 
