@@ -39,7 +39,7 @@ XMR NRC VREFR VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=
 XRRF VREFR VREF_CSA VSS sky130_fd_pr__res_high_po w=0.35 l=99.4
 XCRF VREF_CSA VSS sky130_fd_pr__cap_mim_m3_1 W=86 L=86
 
-* VRST, ten copies of Mf at 20 nA each with their sources on the input replica
+* VRST, ten diode-connected copies of Mf, about 20 nA each, with their sources on the input replica
 * The node has only 0.25 pF of MIM, so 200 nA slews it up within 2 us of the supply.
 XMP5 VRSTP VRSTP VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=2 nf=10 ad=1.45 as=1.74 pd=12.9 ps=15.48
 XMP6 VRST VRSTP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
