@@ -39,7 +39,7 @@ XML NP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=35 L=1 nf=7 ad=5.8 as=5.8 pd=42.3
 
 * feedback, 250 fF and the continuous reset
 XCF CSA_OUT IN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-* Mf runs in weak inversion. At rest it passes about 14 nA forward (its
+* Mf runs in weak inversion. At rest it passes about 14 nA forward, as fitted to the shifts below (a
 * copy with 0.3 V across passes 16 to 20 nA over the corners), and since its
 * source is CSA_OUT the current grows as CSA_OUT falls: a slow leakage ramp moved
 * CSA_OUT 16 mV at 10 nA, 27 mV at 20 nA and 36 mV at 30 nA, at tt, ss_cold and
