@@ -1,53 +1,92 @@
-HERON walk of the timing edge from 60 k to 130 k electrons
+HERON timing edges from 60 k to 130 k electrons: walk, and one edge per event at its crossing
+* The channel runs alone, with CLR from the bench 400 ns after each event, as the logic would give
+* it after the edge. The operating point settles the ZREF loop, so no start-up sequence is needed.
 .include $ROOT/benches/include/harness.spice
-XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=4
-
-XPINS rst_n test read sdi control_pins t_release=1u
+XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=10
+XLOOP zpre zfast loop_pins
 VINJ inj_src 0 0
 RINJ inj_src inj 50
+VRSTA rsta_src 0 0
+RRSTA rsta_src rsta 50
 
-* detector pulses
-XP60 in detector_pulse t0=5u ne=60000
-XP90 in detector_pulse t0=8u ne=90000
-XP115 in detector_pulse t0=11u ne=115000
-XP130 in detector_pulse t0=14u ne=130000
+* CLR high for the operating point, low at 0.5 us, then 20 ns long 400 ns after each event
+VCLR clr_src 0 PWL(0 {vddd} 0.5u {vddd} 0.5005u 0
++ 1.9u 0 1.9005u {vddd} 1.92u {vddd} 1.9205u 0
++ 3.9u 0 3.9005u {vddd} 3.92u {vddd} 3.9205u 0
++ 5.9u 0 5.9005u {vddd} 5.92u {vddd} 5.9205u 0)
+RCLR clr_src clr 50
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 test clk rst_n read sdi sdo hit vdda vddd 0 heron
+XP60 in detector_pulse t0=1.5u ne=60000
+XP90 in detector_pulse t0=3.5u ne=90000
+XP115 in detector_pulse t0=5.5u ne=115000
+XP130 in detector_pulse t0=7.5u ne=130000
+
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1
-save hit xdut.xchannel.shout xdut.xchannel.vbl
-tran 0.1n 14.5u 4.5u 0.5n
-let shaped = v(xdut.xchannel.shout) - v(xdut.xchannel.vbl)
+save hit xdut.shout xdut.vbl
+tran 0.1n 8u 0 1n
+let shaped = v(xdut.shout) - v(xdut.vbl)
+let n = length(time)
+let t = time[1,n-1]
+let hit_high = v(hit) gt 0.9
+let hit_rise = hit_high[1,n-1] gt hit_high[0,n-2]
 
-meas tran hit60 when v(hit)=0.9 rise=1 td=5u
-meas tran hit90 when v(hit)=0.9 rise=1 td=8u
-meas tran hit115 when v(hit)=0.9 rise=1 td=11u
-meas tran hit130 when v(hit)=0.9 rise=1 td=14u
-meas tran zc60 when shaped=0 fall=1 td=5.06u
-meas tran zc90 when shaped=0 fall=1 td=8.06u
-meas tran zc115 when shaped=0 fall=1 td=11.06u
-meas tran zc130 when shaped=0 fall=1 td=14.06u
+* edges before the first event
+let errors = floor(mean(hit_rise and (t lt 1.5u))*(n-1) + 0.5)
 
-let edge_60k_ns = (hit60 - 5u)*1e9
-let edge_90k_ns = (hit90 - 8u)*1e9
-let edge_115k_ns = (hit115 - 11u)*1e9
-let edge_130k_ns = (hit130 - 14u)*1e9
-compose edge_delays values $&edge_60k_ns $&edge_90k_ns $&edge_115k_ns $&edge_130k_ns
-let walk_ns = vecmax(edge_delays) - vecmin(edge_delays)
-let crossing_60k_ns = (zc60 - 5u)*1e9
-let crossing_130k_ns = (zc130 - 14u)*1e9
-let crossing_90k_ns = (zc90 - 8u)*1e9
-let crossing_115k_ns = (zc115 - 11u)*1e9
+* each event: one edge in its window, none ahead of its crossing
+compose starts values 1.5u 3.5u 5.5u 7.5u
+let edge_delays = vector(4)
+let crossings = vector(4)
+let rests = vector(4)
+let event = 0
+while event < 4
+  let start = starts[event]
+  let finish = start + 0.4u
+  let hits = floor(mean(hit_rise and (t gt start) and (t lt finish))*(n-1) + 0.5)
+  let after_start = start + 60n
+  meas tran rest find shaped at=$&start
+  meas tran crossing when shaped=0 fall=1 td=$&after_start
+  let crossings[event] = (crossing - start)*1e9
+  let rests[event] = rest*1e3
+  if hits eq 1
+    meas tran edge when v(hit)=0.9 rise=1 td=$&start
+    let edge_delays[event] = (edge - start)*1e9
+    let errors = errors + (edge lt crossing - 2n)
+  else
+    let errors = errors + 1
+  end
+  let event = event + 1
+end
 
-echo "walk_ns = $&walk_ns"
-echo "edge_60k_ns = $&edge_60k_ns"
-echo "edge_90k_ns = $&edge_90k_ns"
-echo "edge_115k_ns = $&edge_115k_ns"
-echo "edge_130k_ns = $&edge_130k_ns"
+let crossing_60k_ns = crossings[0]
+let crossing_90k_ns = crossings[1]
+let crossing_115k_ns = crossings[2]
+let crossing_130k_ns = crossings[3]
+let rest_60k_mv = rests[0]
+let rest_130k_mv = rests[3]
 echo "crossing_60k_ns = $&crossing_60k_ns"
 echo "crossing_90k_ns = $&crossing_90k_ns"
 echo "crossing_115k_ns = $&crossing_115k_ns"
 echo "crossing_130k_ns = $&crossing_130k_ns"
+echo "rest_60k_mv = $&rest_60k_mv"
+echo "rest_130k_mv = $&rest_130k_mv"
+
+* walk only where every event gave its edge
+if errors eq 0
+  let walk_ns = vecmax(edge_delays) - vecmin(edge_delays)
+  let edge_60k_ns = edge_delays[0]
+  let edge_90k_ns = edge_delays[1]
+  let edge_115k_ns = edge_delays[2]
+  let edge_130k_ns = edge_delays[3]
+  echo "walk_ns = $&walk_ns"
+  echo "edge_60k_ns = $&edge_60k_ns"
+  echo "edge_90k_ns = $&edge_90k_ns"
+  echo "edge_115k_ns = $&edge_115k_ns"
+  echo "edge_130k_ns = $&edge_130k_ns"
+end
+echo "errors = $&errors"
 .endc
 .end
