@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
-// Channel control for HERON. HIT, ARM, TEST and READ are synchronised to CLK; a synchronised HIT,
-// a reset, or ARM held for 64 clocks without a HIT drives CLR, which clears the arming latch and the
-// stored HIT. With TEST high each HIT edge counts in a 10-bit saturating counter. The cycle that sees
-// READ rise copies the count into the shift register, which then shifts out MSB first on SDO.
+// Channel control for HERON. After every release of RST_N a start-up sequence precharges ZREF,
+// runs the fast trim of the zero-crossing reference, opens the start-up switch and holds CLR
+// until SHOUT has settled. The channel then runs: a synchronised HIT, or ARM held for 64 clocks
+// without a HIT, drives CLR, and with TEST high each HIT edge counts in a 10-bit saturating
+// counter that READ copies into a shift register read out MSB first on SDO.
 module heron_ctrl (
     input  logic clk,
     input  logic rst_n,
@@ -14,14 +15,34 @@ module heron_ctrl (
     input  logic arm,
     output logic clr,
     output logic rsta,
+    output logic zpre,
+    output logic zfast,
     output logic sdo
 );
 
     localparam int CountBits = 10;
     localparam int TimeoutClocks = 64;
 
+    // start-up sequence, in clocks
+    localparam int PrechargeClocks = 100;
+    localparam int TrimClocks = 100;
+    localparam int HandoverClocks = 1;
+    localparam int SettleClocks = 128;
+
+    typedef enum logic [2:0] {
+        Precharge,
+        Trim,
+        Handover,
+        Settle,
+        Running
+    } phase_t;
+
     logic [1:0] reset_sync;
     logic       reset_active;
+
+    phase_t     phase, next_phase;
+    logic [7:0] phase_clocks;
+    logic       phase_done;
 
     logic [1:0] hit_sync, arm_sync, test_sync, read_sync;
     logic       hit_seen, read_seen;
@@ -38,6 +59,31 @@ module heron_ctrl (
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
     assign reset_active = !reset_sync[1];
+
+    // start-up sequence
+    always_comb begin
+        next_phase = phase;
+        case (phase)
+            Precharge: if (phase_clocks == 8'(PrechargeClocks - 1)) next_phase = Trim;
+            Trim:      if (phase_clocks == 8'(TrimClocks - 1))      next_phase = Handover;
+            Handover:  if (phase_clocks == 8'(HandoverClocks - 1))  next_phase = Settle;
+            Settle:    if (phase_clocks == 8'(SettleClocks - 1))    next_phase = Running;
+            default:   next_phase = Running;
+        endcase
+    end
+    assign phase_done = next_phase != phase;
+
+    always_ff @(posedge clk or posedge reset_active) begin
+        if (reset_active) begin
+            phase        <= Precharge;
+            phase_clocks <= '0;
+        end else if (phase_done) begin
+            phase        <= next_phase;
+            phase_clocks <= '0;
+        end else if (phase != Running) begin
+            phase_clocks <= phase_clocks + 1'b1;
+        end
+    end
 
     // input synchronisers
     always_ff @(posedge clk or posedge reset_active) begin
@@ -75,14 +121,20 @@ module heron_ctrl (
         end
     end
 
-    // CLR and the start-up switch
+    // CLR, the start-up switch and the reference loop modes
+    // Each is a flip-flop decoded from the next phase, because a decode of the phase register
+    // itself can glitch between phases and a glitch on ZPRE would move ZREF.
     always_ff @(posedge clk or posedge reset_active) begin
         if (reset_active) begin
-            clr  <= 1'b1;
-            rsta <= 1'b1;
+            clr   <= 1'b1;
+            rsta  <= 1'b1;
+            zpre  <= 1'b1;
+            zfast <= 1'b0;
         end else begin
-            clr  <= hit_sync[1] || armed_timeout;
-            rsta <= 1'b0;
+            clr   <= next_phase != Running || hit_sync[1] || armed_timeout;
+            rsta  <= next_phase == Precharge || next_phase == Trim || next_phase == Handover;
+            zpre  <= next_phase == Precharge;
+            zfast <= next_phase == Trim;
         end
     end
 
