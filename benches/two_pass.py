@@ -3,9 +3,12 @@
 
 import os
 import re
+import shlex
 import subprocess
 import sys
 from pathlib import Path
+
+import noise_pwl
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"(?im)^(?:error\b.*|.*\bfatal error\b.*|.*\bfailed!.*|.*\bno such vector\b.*|.*simulation\(s\) aborted.*)$")
@@ -33,6 +36,7 @@ def check_log(text, returncode, name):
 
 
 INCLUDE = re.compile(r"(?i)^\s*\.include\s+\$ROOT/(\S+)\s*$")
+NOISE = re.compile(r"(?i)^\s*\.include\s+\$NOISE_PWL\b(.*)$")
 
 
 def inline(text, root, depth=0):
@@ -49,12 +53,35 @@ def inline(text, root, depth=0):
     return "\n".join(lines)
 
 
-def compose(deck_text, root, header, netlist, parameters):
+def noise_requests(text):
+    """The generator arguments of each `.include $NOISE_PWL ...` line, in order."""
+    return [match[1].strip() for match in map(NOISE.match, text.splitlines()) if match]
+
+
+def noise_file(request, folder):
+    """Write the noise source that request asks for into folder, and return its path."""
+    if folder is None:
+        raise PassFailed("a noise source needs a run folder")
+    name = "noise_" + re.sub(r"[^A-Za-z0-9.]+", "_", request).strip("_") + ".spice"
+    path = Path(folder, name)
+    try:
+        noise_pwl.write([*shlex.split(request), str(path)])
+    except SystemExit:
+        raise PassFailed(f"noise source: bad arguments {request!r}") from None
+    except ValueError as problem:
+        raise PassFailed(f"noise source: {problem}") from None
+    return path
+
+
+def compose(deck_text, root, header, netlist, parameters, folder=None):
     """The deck as ngspice runs it: title, the corner's header and cells, the body, then the parameters."""
     if not deck_text.strip():
         raise PassFailed("empty deck")
     title, _, rest = deck_text.partition("\n")
-    body = inline(rest, root).splitlines()
+    body = []
+    for line in inline(rest, root).splitlines():
+        match = NOISE.match(line)
+        body.append(f".include {noise_file(match[1].strip(), folder)}" if match else line)
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
     added = [f".param {name}={value:.9g}" for name, value in parameters.items()]
@@ -73,7 +100,7 @@ def corner_parameters(environment):
 
 
 def run_pass(deck_path, folder, root, header, netlist, parameters, name):
-    deck = compose(Path(deck_path).read_text(), root, header, netlist, parameters)
+    deck = compose(Path(deck_path).read_text(), root, header, netlist, parameters, folder)
     run_deck = folder / f"{name}.sp"
     run_deck.write_text(deck)
     done = subprocess.run(["ngspice", "-b", str(run_deck)], cwd=folder, capture_output=True, text=True)
@@ -94,6 +121,11 @@ def main(arguments, environment):
         raise PassFailed(f"{missing.args[0]} is not set") from None
     root = Path.cwd()
     corner = corner_parameters(environment)
+
+    # The preparation sizes the noise on the very samples that the main deck will see.
+    requests = [noise_requests(inline(Path(deck).read_text(), root)) for deck in arguments]
+    if requests[0] != requests[1]:
+        raise PassFailed("the two decks ask for different noise sources")
 
     prepared = run_pass(arguments[0], folder, root, header, netlist, corner, "prepare")
     if not prepared:

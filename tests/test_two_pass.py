@@ -76,3 +76,43 @@ def test_compose_inlines_nested_includes(tmp_path):
 def test_compose_refuses_a_missing_include(tmp_path):
     with pytest.raises(OSError):
         two_pass.compose("title\n.include $ROOT/cells/none.spice\n", tmp_path, "h", "n", {})
+
+
+def test_compose_writes_the_noise_source_into_the_run_folder(tmp_path):
+    deck = "title\n.include $NOISE_PWL --seed 2 --start 4.5u --length 1u\nXNOISE in noise_current sigma={noise_sigma}\n"
+    text = two_pass.compose(deck, tmp_path, "h", "n", {}, tmp_path)
+    include = [line for line in text.splitlines() if line.startswith(".include") and "noise" in line]
+    assert len(include) == 1
+    path = Path(include[0].split(maxsplit=1)[1])
+    assert path.parent == tmp_path
+    assert ".subckt noise_current OUT sigma=0" in path.read_text()
+    assert "$NOISE_PWL" not in text
+
+
+def test_the_same_request_gives_the_same_file(tmp_path):
+    deck = "title\n.include $NOISE_PWL --seed 2 --start 4.5u --length 1u\n"
+    first = two_pass.compose(deck, tmp_path, "h", "n", {}, tmp_path)
+    content = next(tmp_path.glob("noise_*.spice")).read_text()
+    second = two_pass.compose(deck, tmp_path, "h", "n", {}, tmp_path)
+    assert first == second
+    assert len(list(tmp_path.glob("noise_*.spice"))) == 1
+    assert next(tmp_path.glob("noise_*.spice")).read_text() == content
+
+
+@pytest.mark.parametrize("request_text", ["--seed 2 --start 4.5u", "--seed two --start 4.5u --length 1u", "--seed 2 --start 1u --length 1 --step 1p"])
+def test_compose_refuses_a_garbled_noise_request(tmp_path, request_text):
+    with pytest.raises(two_pass.PassFailed):
+        two_pass.compose(f"title\n.include $NOISE_PWL {request_text}\n", tmp_path, "h", "n", {}, tmp_path)
+
+
+def test_noise_requests_in_order():
+    text = "t\n.include $NOISE_PWL --seed 1 --start 1u --length 1u\nR1 a 0 1\n.INCLUDE $NOISE_PWL --seed 2 --start 0 --length 1u\n"
+    assert two_pass.noise_requests(text) == ["--seed 1 --start 1u --length 1u", "--seed 2 --start 0 --length 1u"]
+
+
+def test_main_refuses_decks_that_ask_for_different_noise(tmp_path):
+    (tmp_path / "prep.sp").write_text("prep\n.include $NOISE_PWL --seed 1 --start 1u --length 1u\n")
+    (tmp_path / "main.sp").write_text("main\n.include $NOISE_PWL --seed 2 --start 1u --length 1u\n")
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_VDD": "1.8"}
+    with pytest.raises(two_pass.PassFailed, match="different noise"):
+        two_pass.main([str(tmp_path / "prep.sp"), str(tmp_path / "main.sp")], environment)
