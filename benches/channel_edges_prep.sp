@@ -10,9 +10,11 @@ RRSTA rsta_src rsta 50
 VINJ inj_src 0 dc 0 ac 1
 RINJ inj_src inj 50
 
-* 60 k-electron event, then a unit-size noise current for the calibration of the transient noise
+* 60 k-electron event, then the noise current of the main deck at a unit size, so that the noise
+* is sized on the very samples that the main deck will see
 XP60 in detector_pulse t0=1u ne=60000
-INOISE 0 in dc 0 trrandom(2 5n 1.5u 20n 0)
+.include $NOISE_PWL --seed 2 --start 4.4u --length 4u
+XNOISE in noise_current sigma=20n
 
 XLOOP zpre zfast loop_pins
 
@@ -22,14 +24,14 @@ XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd
 set num_threads=1
 let unit_sigma_a = 20n
 save xdut.shout xdut.vbl xdut.vth
-tran 0.2n 12u 0 1n
+tran 0.2n 8.4u 0 1n
 let shaped = v(xdut.shout) - v(xdut.vbl)
 meas tran rest avg shaped from=0.8u to=1u
 meas tran peak max shaped from=1u to=1.3u
 let threshold_level = v(xdut.vth) - v(xdut.vbl)
 meas tran threshold avg threshold_level from=0.8u to=1u
-meas tran unit_rms rms shaped from=6.5u to=12u
-meas tran unit_mean avg shaped from=6.5u to=12u
+meas tran unit_rms rms shaped from=4.4u to=8.4u
+meas tran unit_mean avg shaped from=4.4u to=8.4u
 let peak_60k_mv = (peak - rest)*1e3
 let lsb_mv = threshold*1e3/37
 let code_near_peak = floor(peak_60k_mv/lsb_mv) - 7
