@@ -3,8 +3,9 @@ HERON typical event train with pile-up, a fast test-step return and the test-cou
 .param hit_delay_ns=170
 .param crossing_ns=160
 
-* READ rises on the falling CLK edge nearest to the edge of the event at 17 us, so that edge is
-* synchronised in the READ cycle. The second READ collects it.
+* READ rises on the falling CLK edge nearest to 17 us plus the edge delay, and the event is placed
+* so that its edge comes on that same falling edge, half a cycle from the rising edges on either
+* side. HIT and READ are then synchronised in the same cycle, and the second READ collects the hit.
 .param read_first={10n*floor((17u + hit_delay_ns*1n)/10n + 0.5)}
 .param read_second=19.5u
 .param read_length=200n
@@ -29,14 +30,14 @@ RSDI s_sdi sdi 50
 VINJ inj_src 0 PWL(0 0 13u 0 13.001u {130000*1.602177e-19/100f} 14u {130000*1.602177e-19/100f} 14.001u 0)
 RINJ inj_src inj 50
 
-* events
-XE60 in detector_pulse t0=4u ne=60000
+* events, from 4.6 us, after the start-up sequence that follows the release of RST_N at 1 us
+XE60 in detector_pulse t0=4.6u ne=60000
 XE115 in detector_pulse t0=6u ne=115000
 XE130 in detector_pulse t0=8u ne=130000
 XPILE1 in detector_pulse t0=10u ne=115000
 XPILE2 in detector_pulse t0={10u + crossing_ns*1n - 8n} ne=115000
 XFREE in detector_pulse t0=15.2u ne=115000
-XREAD in detector_pulse t0=17u ne=115000
+XREAD in detector_pulse t0={read_first - hit_delay_ns*1n} ne=115000
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 test clk rst_n read sdi sdo hit vdda vddd 0 heron
 
@@ -51,7 +52,8 @@ let t = time[1,n-1]
 let dt = time[1,n-1] - time[0,n-2]
 let hit_high = v(hit) gt 0.9
 let hit_rise = hit_high[1,n-1] gt hit_high[0,n-2]
-let hits_60k = floor(mean(hit_rise and (t gt 4u) and (t lt 5.5u))*(n-1) + 0.5)
+let hits_early = floor(mean(hit_rise and (t lt 4.6u))*(n-1) + 0.5)
+let hits_60k = floor(mean(hit_rise and (t gt 4.6u) and (t lt 6u))*(n-1) + 0.5)
 let hits_115k = floor(mean(hit_rise and (t gt 6u) and (t lt 7.5u))*(n-1) + 0.5)
 let hits_130k = floor(mean(hit_rise and (t gt 8u) and (t lt 9.5u))*(n-1) + 0.5)
 let hits_pileup = floor(mean(hit_rise and (t gt 10u) and (t lt 12u))*(n-1) + 0.5)
@@ -91,12 +93,13 @@ while edge le hits_total
   let edge = edge + 1
 end
 
-let errors = (hits_60k ne 1) + (hits_115k ne 1) + (hits_130k ne 1) + (hits_pileup lt 1) + (hits_pileup gt 2)
+let errors = (hits_early ne 0) + (hits_60k ne 1) + (hits_115k ne 1) + (hits_130k ne 1) + (hits_pileup lt 1) + (hits_pileup gt 2)
 let errors = errors + (arm_after_return gt 0.9) + (hits_after_return ne 1) + (hits_on_read ne 1)
 let errors = errors + (hit_width_ns lt 10) + (hit_width_ns gt 45)
 let errors = errors + (count_first ne expected_first) + (count_second ne expected_second)
 echo "errors = $&errors"
 echo "hits_total = $&hits_total"
+echo "hits_early = $&hits_early"
 echo "hits_pileup = $&hits_pileup"
 echo "hit_width_ns = $&hit_width_ns"
 echo "count_first = $&count_first"

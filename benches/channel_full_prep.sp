@@ -12,7 +12,12 @@ RINJ inj_src inj 50
 
 XPEAK in detector_pulse t0=1u ne=115000
 
-XLOOP zpre zfast loop_pins
+* ZREF precharged and then held, as in the running channel. The comparator's kickback stays on the
+* held reference, and with the precharge switch left on the edge came 1.3 ns later than in the main deck.
+VZPRE s_zpre 0 PWL(0 {vddd} 0.4u {vddd} 0.4005u 0)
+RZPRE s_zpre zpre 50
+VZFAST s_zfast 0 0
+RZFAST s_zfast zfast 50
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
 
