@@ -6,31 +6,31 @@ XPINS rst_n test read sdi control_pins t_release=1u
 VINJ inj_src 0 0
 RINJ inj_src inj 50
 
-* pair k starts at 4 us + k 2.5 us; its second event starts at the first crossing plus offset k - 10 ns
-.subckt pileup_pair IN start=4u offset=0
+* pair k starts at 5 us + k 2.5 us, after the start-up sequence; its second event starts at the first crossing plus offset k - 10 ns
+.subckt pileup_pair IN start=5u offset=0
 XFIRST IN detector_pulse t0={start} ne=115000
 XSECOND IN detector_pulse t0={start + crossing_ns*1n + offset} ne=115000
 .ends pileup_pair
-XPAIR0 in pileup_pair start=4u offset=-10n
-XPAIR1 in pileup_pair start=6.5u offset=-9n
-XPAIR2 in pileup_pair start=9u offset=-8n
-XPAIR3 in pileup_pair start=11.5u offset=-7n
-XPAIR4 in pileup_pair start=14u offset=-6n
-XPAIR5 in pileup_pair start=16.5u offset=-5n
-XPAIR6 in pileup_pair start=19u offset=-4n
-XPAIR7 in pileup_pair start=21.5u offset=-3n
-XPAIR8 in pileup_pair start=24u offset=-2n
-XPAIR9 in pileup_pair start=26.5u offset=-1n
-XPAIR10 in pileup_pair start=29u offset=0
-XPAIR11 in pileup_pair start=31.5u offset=1n
-XPAIR12 in pileup_pair start=34u offset=2n
+XPAIR0 in pileup_pair start=5u offset=-10n
+XPAIR1 in pileup_pair start=7.5u offset=-9n
+XPAIR2 in pileup_pair start=10u offset=-8n
+XPAIR3 in pileup_pair start=12.5u offset=-7n
+XPAIR4 in pileup_pair start=15u offset=-6n
+XPAIR5 in pileup_pair start=17.5u offset=-5n
+XPAIR6 in pileup_pair start=20u offset=-4n
+XPAIR7 in pileup_pair start=22.5u offset=-3n
+XPAIR8 in pileup_pair start=25u offset=-2n
+XPAIR9 in pileup_pair start=27.5u offset=-1n
+XPAIR10 in pileup_pair start=30u offset=0
+XPAIR11 in pileup_pair start=32.5u offset=1n
+XPAIR12 in pileup_pair start=35u offset=2n
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 test clk rst_n read sdi sdo hit vdda vddd 0 heron
 
 .control
 set num_threads=1
 save hit
-tran 0.2n 36.5u 3.5u 1n
+tran 0.2n 37.5u 4.5u 1n
 let n = length(time)
 let t = time[1,n-1]
 let dt = time[1,n-1] - time[0,n-2]
@@ -42,7 +42,7 @@ let hit_on = hit_high[1,n-1]*dt
 let errors = 0
 let pair = 0
 while pair < 13
-  let start = 4u + pair*2.5u
+  let start = 5u + pair*2.5u
   let window = (t gt start) and (t lt start + 2.4u)
   let edges = floor(mean(hit_rise and window)*(n-1) + 0.5)
   let width_ns = mean(hit_on*window)*(n-1)*1e9/(edges + (edges eq 0))
