@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 RTL := rtl/heron_ctrl.sv
 
-.PHONY: all rtl sim pileup plots crossings test signoff pending clean
+.PHONY: all rtl sim pileup loop-shift plots crossings test signoff pending clean
 
 all: rtl
 
@@ -26,6 +26,12 @@ sim: all
 pileup: all
 	$(SIGNOFF) sim $(CONFIG) pileup --corner tt
 	@grep -h "^offset" build/signoff/heron.sim.pileup/spec/pileup/tt/main.log
+
+# ZREF loop shift under 130 k events at 100 k/s and after a 2 M-electron overload
+loop-shift: all
+	$(SIGNOFF) sim $(CONFIG) loop_train loop_overload --corner tt --out build/loop-shift
+	@grep -h "^event\|shift_mv\|shift_ns\|lp_out_max" build/loop-shift/spec/loop_train/tt/run.log \
+	  build/loop-shift/spec/loop_overload/tt/run.log
 
 # datasheet plot of the shaped pulses
 plots: all
