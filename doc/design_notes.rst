@@ -19,6 +19,14 @@ False operating point with leakage
    weak-inversion reset can carry the current. Every bench with leakage ramps it in during the
    transient instead.
 
+Reset current written from the sizing, not from the circuit
+   Mf's comment promised a 20 nA saturation current, twice the largest leakage. A slow leakage
+   ramp into the preamplifier (a development deck, tt, ss_cold and ff_hot) moved CSA_OUT 16 mV at
+   10 nA, 27 mV at 20 nA and 36 mV at 30 nA, which fits a forward current of about 14 nA at rest.
+   There is no hard limit, because Mf's source is CSA_OUT and its current grows as CSA_OUT falls,
+   so the size stays and the comment now gives these figures. The start-up bench runs its
+   leakage cases at 10 nA.
+
 Reset gate slow at power-up
    200 nA into 5 pF and twenty-one 1 um / 4 um gates brought VRST up only about 30 us after the
    supply, and CSA_OUT drifted 56 mV after RSTA fell. Mf, Mz and their replicas are now
@@ -157,6 +165,15 @@ A photopeak that did not arm at the top code
    needs a few mV of peak overdrive to arm, so the threshold seen by a pulse sits slightly above
    VTH.
 
+A READ-cycle hit counted in the first read
+   With the zero-crossing reference held on its own capacitor, the event train's preparation deck
+   still had ZREF tied to VBL. The held reference keeps the comparator's kickback, which moved the
+   edge 1.3 ns earlier in the main deck (135.1 against 136.4 ns at tt), so the hit meant for the
+   READ cycle was synchronised one clock before it and went into the first count. The preparation
+   now precharges and then holds ZREF as the running channel does, and the READ-cycle event is
+   placed so that its edge falls on READ's own falling clock edge, half a cycle from the rising
+   edges on either side.
+
 Noise that settles after it starts
    The seeded trrandom current carries excess low-frequency power for a few us after it starts.
    At ff_hot its first microsecond had 14.6 nA rms and a mean of -1.4 nA against 10.7 nA and zero
@@ -165,4 +182,14 @@ Noise that settles after it starts
    HIT. After about 18 us the SHOUT noise is within 10% of the ``.noise`` level. The preparation
    deck now calibrates the noise size after the onset, and the main deck judges false edges and
    the noise level from 18 us to 28 us, 5 us after the noise starts. The onset is a property of
-   the stimulus, not of the channel, so it is left out of the count.
+   the stimulus, not of the channel, so it was left out of the count, until the seeded PWL source
+   below replaced it.
+
+Seeded PWL noise source
+   ``benches/noise_pwl.py`` writes a Gaussian white current of unit sigma, a new sample every
+   5 ns, as a PWL source whose amplitude is a deck parameter. ``two_pass.py`` writes it into the
+   run folder and both decks include the same file, so the preparation sizes the noise on exactly
+   the samples that the main deck sees. It is stationary from its first sample, and
+   ``channel_edges`` now judges false edges and the noise level over the whole interval (SHOUT
+   2.02 mV against 2.01 mV from ``.noise`` at tt, 1.72 against 1.72 mV at ss_cold and 2.41
+   against 2.39 mV at ff_hot).
