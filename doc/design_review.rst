@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by readings that worked concrete cases by hand at
 the worst corner. A second reading of the plan and the specification found four more cases
-(R10 to R13). Each row gives the failing case, how bad it was, the fix now in the design, and the
+(R10 to R13). The first channel was then read as at a design review and run in cases its benches
+never held (R14 to R17), and the change that answered them was read once more (R18 to R21). Each row gives the failing case, how bad it was, the fix now in the design, and the
 bench or run that covers it. Benches are under ``benches/`` and run through ``signoff``.
 
 .. list-table::
@@ -109,3 +110,56 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - READ must change on the falling edge of CLK. SDO then holds the MSB after the third rising
        CLK edge that follows READ, and one bit follows on each later edge.
      - ``channel_full`` reads with this timing
+   * - R14
+     - RST_N released at code 0: the start-up switch's charge gives SHOUT -55 mV and then a lobe of
+       +19.5 mV at tt and +28.9 mV at ff_hot, against code-0 thresholds of 24.0 and 21.7 mV. At
+       ff_hot ARM set with no event.
+     - false arm after reset
+     - heron_ctrl's start-up sequence ends with CLR held for 128 clocks after RSTA falls.
+     - ``startup`` at code 0 and code 10, every corner
+   * - R15
+     - Over 30 mismatch samples the SHOUT baseline sat 1.62 mV (sigma) off VBL and the
+       comparator added 1.15 mV, which walks the edge 0.86 ns at one sigma and 2.6 ns at three
+       between 60 k and 130 k electrons. No row saw it, since walk uses nominal devices.
+     - walk on real chips twice the limit
+     - The comparator's reference is ZREF, held by a slow offset-cancelling loop on its first
+       stage's output.
+     - ``walk_mismatch``, a project row: walk over 30 fixed-seed samples, at most 0.8 ns in every
+       sample
+   * - R16
+     - Mf passes about 13 nA at rest, not the 20 nA of its comment.
+     - comment wrong
+     - Measured: CSA_OUT moves 16 mV at 10 nA, 27 mV at 20 nA and 36 mV at 30 nA at every corner,
+       since Mf's source follows CSA_OUT. The size stays and the comment gives these figures.
+     - ``startup`` leakage cases
+   * - R17
+     - ``channel_edges`` judged noise only after 18 us, past the trrandom source's onset.
+     - part of the noise case unjudged
+     - A seeded PWL source, stationary from its first sample, sized from ``.noise``, judged over
+       its whole interval.
+     - ``channel_edges``; ``tests/test_noise_pwl.py``
+   * - R18
+     - The loop cancels only the first stage. The second-stage and latch pairs give 0.68 mV at the
+       input, 0.89 ns of added walk at three sigma at tt.
+     - budget figure wrong
+     - Second-stage pair four times the area.
+     - ``zc_offset`` (residual_mv, delays at both ramps); ``walk_mismatch``
+   * - R19
+     - From 0 V a weak-inversion loop needs 20 to 65 us to bring ZREF to VBL, so every event
+       times out after power-up.
+     - breaks start-up
+     - ZREF precharged to VBL by a switch, then a fast trim of the offset alone.
+     - ``startup`` at every corner, with ZREF starting at 0 V
+   * - R20
+     - A fast mode that runs while SHOUT moves keeps the error for tau afterwards: with a mid-run
+       reset and 10 nA of leakage, ZREF 7 to 18 mV low for 60 to 150 us.
+     - timing wrong after a reset
+     - One sequence from heron_ctrl after every RST_N release: precharge, fast trim with SHOUT
+       settled, fast off, RSTA falls, CLR held.
+     - ``startup`` (a 100 ns mid-run reset with 10 nA of leakage, then 60 k and 130 k events)
+   * - R21
+     - Taking the core's wire loads out of the schematic before the layout exists leaves the
+       schematic rows without them.
+     - breaks the wire-load rule
+     - The loads left ``cells/core.spice`` in the same change that gave the core its layout.
+     - ``signoff/heron.toml`` and ``cells/core.spice`` in that change
