@@ -1,5 +1,5 @@
-* zero-crossing comparator
-.subckt zc_comp INP INN EN OUT IB VDDA VSS
+* zero-crossing comparator with its offset-cancelling reference loop
+.subckt zc_comp INP VBL EN PRE FAST ZREF OUT IB VDDA VSS
 
 * bias diode, 10 uA
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -9,23 +9,27 @@ XMT1 tail1 IB VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=2 ad=17.4 as=17.4 pd=120.6 
 * two W 40 L 1 fingers a side for a pair offset sigma near 0.8 mV
 XM1P1 p1 INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM1P2 p1 INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM1N1 n1 INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM1N2 n1 INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM1N1 n1 ZREF tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM1N2 n1 ZREF tail1 VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 15 kohm for a 0.45 V drop. A larger R lets the second stage's gate-drain
 * capacitance slow the latch and makes the delay depend on the ramp slope.
-XR1P VDDA p1 VSS sky130_fd_pr__res_high_po w=1.41 l=63.9
-XR1N VDDA n1 VSS sky130_fd_pr__res_high_po w=1.41 l=63.9
+* Narrow poly for less capacitance on p1 and n1; the loop removes its mismatch.
+XR1P VDDA p1 VSS sky130_fd_pr__res_high_po w=0.69 l=30.6
+XR1N VDDA n1 VSS sky130_fd_pr__res_high_po w=0.69 l=30.6
 
 * second stage, 40 uA a side
 XMT2 steer IB VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=2 ad=23.2 as=23.2 pd=160.6 ps=160.6
-* small pair for the same reason
-XM2A a2 n1 tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2B b2 p1 tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Four times the area of a W 8 L 0.25 pair, 0.3 mV at the input, because the loop
+* cannot see this stage. The b2 side is 5.6 percent wider, which puts the trip of a
+* falling input on ZREF instead of half the hysteresis below it, and halves the
+* delay change between 1.0 and 2.6 mV/ns ramps. The rising trip times nothing.
+XM2A a2 n1 tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM2B b2 p1 tail2 VSS sky130_fd_pr__nfet_01v8_lvt W=16.9 L=0.5 nf=2 ad=2.45 as=4.9 pd=17.48 ps=34.96
 * 12.5 kohm, about 0.55 V drop with the latch current; narrow poly keeps the node near 0.3 ns
 XR2A VDDA a2 VSS sky130_fd_pr__res_high_po w=0.69 l=25.43
 XR2B VDDA b2 VSS sky130_fd_pr__res_high_po w=0.69 l=25.43
 
-* latch on the second-stage loads, loop gain 1.5 to 1.8
+* latch on the second-stage loads, loop gain gm3 R2 1.6 to 1.9
 XM3A a2 b2 tail3 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM3B b2 a2 tail3 VSS sky130_fd_pr__nfet_01v8_lvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * Widlar tail, 11 to 15 uA. Its current goes as UT over a res_high_po, so gm3 R2 holds
@@ -58,4 +62,75 @@ XMI1P zcb cmp VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XMI1N zcb cmp VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMI2P OUT zcb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2N OUT zcb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ZREF hold capacitor, 3 pF. A 130 k electron pulse swings ZREF by 18 mV through
+* the pair's gate capacitance and ends 11 to 14 uV off, the integrator's share.
+XCZ ZREF VSS sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
+
+* precharge to VBL
+XMPRN ZREF PRE VBL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPRP ZREF pre_b VBL VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPIP pre_b PRE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPIN pre_b PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* integrator inputs, opened while EN is high so that the integrator's gates do not
+* load the first stage during a decision. The integrator holds its input meanwhile.
+XMSWP p1_sense enbuf p1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSWN n1_sense enbuf n1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slow tail, about 4 nA: 200 nA from IB, a PMOS mirror of one wide device against
+* five narrow ones in series, and a 3.5:1 NMOS mirror
+XMRN slow_ref IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRP slow_ref slow_ref VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRS1 slow_s1 slow_ref VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS2 slow_s2 slow_ref slow_s1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS3 slow_s3 slow_ref slow_s2 VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS4 slow_s4 slow_ref slow_s3 VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS5 slow_bias slow_ref slow_s4 VDDA sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRD slow_bias slow_bias VSS VSS sky130_fd_pr__nfet_01v8 W=3.5 L=8 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMST slow_tail slow_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* slow integrator, weak inversion. Outputs of a fifth the width keep the mirror
+* poles well above the 5.5 kHz crossover; each pair is sized for about 1 mV,
+* which reaches the comparator input divided by the first stage's gain.
+XMSU slow_up n1_sense slow_tail VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSD slow_down p1_sense slow_tail VSS sky130_fd_pr__nfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSUL slow_up slow_up VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSDL slow_down slow_down VDDA VDDA sky130_fd_pr__pfet_01v8 W=20 L=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMSUO ZREF slow_up VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSDO slow_cascode slow_down VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The NMOS mirror is cascoded, and its output drain held at the diode's level.
+* A plain mirror with 0.33 and 0.9 V on its drains gains 7 percent, a 3 mV
+* offset at the integrator input.
+XMSMC slow_cascode slow_cascode slow_mirror VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSMD slow_mirror slow_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSMO slow_drain slow_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSMK ZREF slow_cascode slow_drain VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* fast trim. It runs all the time and FAST only connects its output to ZREF.
+* Gating its tail or clamping its mirrors left them 0.3 us to come up, and
+* switches in the mirror sources dumped 0.6 mV of charge onto ZREF at turn-off.
+XMFT fast_tail IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFU fast_up n1_sense fast_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFD fast_down p1_sense fast_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFUL fast_up fast_up VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMFDL fast_down fast_down VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMFUO fast_out fast_up VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFDO fast_cascode fast_down VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* wide NMOS mirror, so that its cascode diode sits near ZREF and both PMOS outputs
+* see the same drain voltage
+XMFMC fast_cascode fast_cascode fast_mirror VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFMD fast_mirror fast_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFMO fast_drain fast_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFMK fast_out fast_cascode fast_drain VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Output switch as a T: with FAST low the middle node sits on VBL, so the switch
+* at ZREF has almost no voltage across it and leaks nothing.
+XMFS1 ZREF FAST fast_middle VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* half-size dummy on ZREF takes back the channel charge of the first switch
+XMFSX ZREF fast_b ZREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFS2 fast_middle FAST fast_out VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFS3 fast_middle fast_b VBL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFIP fast_b FAST VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFIN fast_b FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
