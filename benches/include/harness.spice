@@ -62,9 +62,10 @@ RREAD s_read READ 50
 RSDI s_sdi SDI 50
 .ends control_pins
 
-* ZREF loop pins of the channel alone, through 50 ohm: precharge held, fast trim off
+* ZREF loop pins of the channel alone, through 50 ohm, in the running state: precharge and fast
+* trim off, so the operating point settles the slow loop
 .subckt loop_pins ZPRE ZFAST
-VPRE s_pre 0 {vddd}
+VPRE s_pre 0 0
 VFAST s_fast 0 0
 RPRE s_pre ZPRE 50
 RFAST s_fast ZFAST 50
