@@ -21,6 +21,13 @@ stays high until CLR, which the control logic raises two to three clocks after i
 is 20 to 30 ns wide and the channel is armed again about 50 ns after the edge. ARM held for 64
 clocks without a HIT is cleared by the same CLR.
 
+The zero-crossing comparator does not compare SHOUT with VBL itself. Its reference is ZREF, a node
+held on a 3 pF capacitor by a slow integrator that watches the comparator's first-stage output and
+moves ZREF until that output averages zero. ZREF therefore sits on SHOUT's own baseline, less the
+first stage's offset, and the baseline offset of the bandpass stage and the comparator's input
+offset no longer walk the edge. The loop's time constant is about 30 us, so a shaped pulse, whose
+net area is zero, barely moves it: a 130 k-electron event leaves ZREF 11 to 14 uV off.
+
 The threshold is VTH = VBL + (6 + code) x LSB, with a nominal LSB of 4 mV. The six pedestal units
 keep code 0 about 24 mV above the baseline, well clear of the noise.
 
@@ -58,8 +65,9 @@ Pins
      - 100 MHz clock of the control logic
    * - RST_N
      - digital in
-     - asynchronous reset, active low. It clears the latches and closes the preamplifier's
-       start-up switch. Hold it low for at least 10 us after the supplies reach 1.71 V
+     - asynchronous reset, active low. It clears the latches, closes the preamplifier's start-up
+       switch and precharges ZREF, then starts the sequence below. Hold it low for at least
+       10 us after the supplies reach 1.71 V
    * - READ, SDI
      - digital in
      - count read-out, see below
@@ -70,6 +78,43 @@ Pins
      - digital out
      - rising edge at the zero crossing of an armed event, held until CLR; drives 50 fF and a
        logic input
+
+Start-up and reset
+------------------
+
+RST_N low holds CLR and RSTA high, closes the preamplifier's start-up switch, and precharges ZREF
+to VBL. After RST_N rises the logic runs one sequence from its own clock. The same sequence runs
+after every reset, including a short pulse in mid-run, so no part of it sees a moving SHOUT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Phase
+     - Length
+     - What happens
+   * - Precharge
+     - 100 clocks
+     - ZPRE high, RSTA and CLR high. ZREF sits on VBL while SHOUT settles after the start-up
+       switch closed.
+   * - Trim
+     - 100 clocks
+     - ZPRE low, ZFAST high. The loop runs about 200 times faster (time constant 0.14 to
+       0.17 us) and trims the few mV of offset.
+   * - Handover
+     - 1 clock
+     - ZFAST low, the loop is slow again.
+   * - Settle
+     - 128 clocks
+     - RSTA low, CLR still high. The start-up switch opens and its charge gives SHOUT a lobe of
+       up to 34 mV, which dies out while the latches are held clear.
+   * - Running
+     -
+     - CLR follows HIT and the armed time-out.
+
+From the rising edge of RST_N to the falling edge of CLR takes 3.31 us at 100 MHz (two clocks of
+synchronisation included). Events that come earlier are not seen. At power-up hold RST_N low for
+at least 10 us after the supplies reach 1.71 V.
 
 Count read-out
 --------------
