@@ -234,8 +234,8 @@ proc draw_tracks {} {
     foreach key [array names span] {
         set xs [lsort -real $span($key)]
         set y $chan($key)
-        strap m3 [lindex [split $key ,] 1] [expr {[lindex $xs 0] - 0.25}] [expr {$y - $track_width / 2}] \
-            [expr {[lindex $xs end] + 0.25}] [expr {$y + $track_width / 2}]
+        strap m3 [lindex [split $key ,] 1] [expr {[lindex $xs 0] - 0.35}] [expr {$y - $track_width / 2}] \
+            [expr {[lindex $xs end] + 0.35}] [expr {$y + $track_width / 2}]
     }
 }
 
@@ -275,6 +275,170 @@ cellname create $top
 load $top
 box values 0 0 0 0
 
+# rows and channels are stacked bottom up from a cursor
+
+set cursor 0
+
+proc channel_here {name nets} {
+    global cursor track_pitch
+    channel $name [expr {$cursor + 0.5}] $nets
+    set cursor [expr {$cursor + 1.0 + ([llength $nets] - 1) * $track_pitch}]
+}
+
+# transistors left to right in a guard ring; a pmos row gets its n-well
+proc mos_row {x0 specs {gap 0.8}} {
+    global cursor
+    set h 0
+    foreach spec $specs {
+        set h [expr {max($h, [lindex $spec 2])}]
+    }
+    set half [expr {$h / 2.0 + 0.5}]
+    set ring_lo [expr {$cursor + 0.3}]
+    set y [expr {$ring_lo + 0.7 + $half}]
+    set x [expr {$x0 + 1.0}]
+    foreach spec $specs {
+        lassign $spec name type w l nf
+        set width [expr {$nf * ($l + 0.29) + 0.29}]
+        mos $name $type [expr {$x + $width / 2.0}] $y $w $l $nf
+        set x [expr {$x + $width + $gap}]
+    }
+    set x1 [expr {$x - $gap + 1.0}]
+    set ring_hi [expr {$y + $half + 0.7}]
+    if {[string match pfet* [lindex $specs 0 1]]} {
+        ntap_ring $x0 $ring_lo $x1 $ring_hi
+    } else {
+        ptap_ring $x0 $ring_lo $x1 $ring_hi
+    }
+    set cursor [expr {$ring_hi + 0.3}]
+    return [list $x0 $ring_lo $x1 $ring_hi]
+}
+
+# ring joined to its supply track in the channel below
+proc tie_ring {ring ch net} {
+    lassign $ring x0 y0
+    stub $ch $net [expr {$x0 + 0.5}] $y0
+}
+
+# res_high_po segments side by side, drawn as one array by the generator
+proc res_row {x0 width l names} {
+    global cursor dev
+    set n [llength $names]
+    set pitch [expr {$width + 0.48}]
+    set y [expr {$cursor + 0.5 + $l / 2.0 + 2.3}]
+    set xc [expr {$x0 + 1.0 + $n * $pitch / 2.0}]
+    set type [dict get {0.35 res_high_po_0p35 0.69 res_high_po_0p69 1.41 res_high_po_1p41} $width]
+    set cell [generate $type w $width l $l nx $n guard 0]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $xc] [um $y]
+    set i 0
+    foreach name $names {
+        set x [expr {$xc + ($i - ($n - 1) / 2.0) * $pitch}]
+        array set dev [list $name,x $x $name,y $y $name,w $width $name,l $l $name,kind res]
+        incr i
+    }
+    set cursor [expr {$y + $l / 2.0 + 2.3 + 0.5}]
+}
+
+# terminal table: device, then pairs of terminal and net, all into one channel
+proc wire {ch table} {
+    foreach {name pins} $table {
+        foreach {term net} $pins {
+            link $name $term $ch $net
+        }
+    }
+}
+
+# arming comparator, SHOUT against VTH
+
+set arm_sizes {
+    MB    {5 2 1}
+    MT1   {7.5 2 4}
+    MT2   {5 2 2}
+    M1    {10 1 2}
+    M2    {4 1 1}
+    M5    {2 1 1}
+    M3    {4 0.5 1}
+    M4    {4 0.5 2}
+    MI1N  {0.5 0.15 1}
+    MI2N  {1 0.15 1}
+    MI1P  {1 0.15 1}
+    MI2P  {2 0.15 1}
+}
+set arm_res_length 16.5
+
+proc arm_spec {name size type} {
+    global arm_sizes
+    return [list $name $type {*}[dict get $arm_sizes $size]]
+}
+
+proc draw_arm {x0} {
+    global arm_res_length
+    set n nfet_01v8
+    set lvt nfet_01v8_lvt
+    set p pfet_01v8
+
+    channel_here arm_bias_sd {VSS IB tail1 tail2 pp pn nmir cmp armb ARMT}
+    set ring [mos_row $x0 [list \
+        [arm_spec armMB MB $n] [arm_spec armMT1 MT1 $n] [arm_spec armMT2 MT2 $n] \
+        [arm_spec armM2P M2 $n] [arm_spec armM2N M2 $n] [arm_spec armM5A M5 $n] \
+        [arm_spec armM5B M5 $n] [arm_spec armMI1N MI1N $n] [arm_spec armMI2N MI2N $n]]]
+    tie_ring $ring arm_bias_sd VSS
+    channel_here arm_bias_g {IB n1 p1 nmir cmp armb}
+    wire arm_bias_sd {
+        armMB {d IB s VSS} armMT1 {d tail1 s VSS} armMT2 {d tail2 s VSS}
+        armM2P {d pp s tail2} armM2N {d pn s tail2} armM5A {d nmir s VSS}
+        armM5B {d cmp s VSS} armMI1N {d armb s VSS} armMI2N {d ARMT s VSS}
+    }
+    wire arm_bias_g {
+        armMB {g IB} armMT1 {g IB} armMT2 {g IB} armM2P {g n1} armM2N {g p1}
+        armM5A {g nmir} armM5B {g nmir} armMI1N {g cmp} armMI2N {g armb}
+    }
+
+    # input pair: ABBA with the neutralization devices in the middle
+    channel_here arm_pair_sd {VSS tail1 p1 n1}
+    set ring [mos_row $x0 [list \
+        [arm_spec armD1 M1 $lvt] [arm_spec armM1P1 M1 $lvt] [arm_spec armM1N1 M1 $lvt] \
+        [arm_spec armMCN M1 $lvt] [arm_spec armMCP M1 $lvt] \
+        [arm_spec armM1N2 M1 $lvt] [arm_spec armM1P2 M1 $lvt] [arm_spec armD2 M1 $lvt]]]
+    tie_ring $ring arm_pair_sd VSS
+    channel_here arm_pair_g {VSS SHOUT VSS VTH VSS}
+    wire arm_pair_sd {
+        armD1 {d VSS s VSS} armD2 {d VSS s VSS}
+        armM1P1 {d p1 s tail1} armM1P2 {d p1 s tail1} armM1N1 {d n1 s tail1} armM1N2 {d n1 s tail1}
+        armMCP {d n1 s n1} armMCN {d p1 s p1}
+    }
+    wire arm_pair_g {
+        armD1 {g VSS} armD2 {g VSS} armM1P1 {g SHOUT} armM1P2 {g SHOUT} armMCP {g SHOUT}
+        armM1N1 {g VTH} armM1N2 {g VTH} armMCN {g VTH}
+    }
+
+    # loads, two segments a side, interdigitated
+    channel_here arm_load_b {VSS VDDA p1 n1}
+    res_row $x0 0.35 $arm_res_length {armRD1 armR1P1 armR1N1 armR1N2 armR1P2 armRD2}
+    channel_here arm_load_t {VSS p_mid n_mid}
+    wire arm_load_b {
+        armRD1 {b VSS} armRD2 {b VSS} armR1P1 {b VDDA} armR1N1 {b VDDA} armR1P2 {b p1} armR1N2 {b n1}
+    }
+    wire arm_load_t {
+        armRD1 {t VSS} armRD2 {t VSS} armR1P1 {t p_mid} armR1P2 {t p_mid} armR1N1 {t n_mid} armR1N2 {t n_mid}
+    }
+
+    # second stage mirrors and the output inverters, in one n-well
+    channel_here arm_pmos_sd {VDDA pp pn cmp nmir armb ARMT}
+    set ring [mos_row $x0 [list \
+        [arm_spec armM3P M3 $p] [arm_spec armM3N M3 $p] [arm_spec armM4P M4 $p] \
+        [arm_spec armM4N M4 $p] [arm_spec armMI1P MI1P $p] [arm_spec armMI2P MI2P $p]]]
+    tie_ring $ring arm_pmos_sd VDDA
+    channel_here arm_pmos_g {pp pn cmp armb}
+    wire arm_pmos_sd {
+        armM3P {d pp s VDDA} armM3N {d pn s VDDA} armM4P {d cmp s VDDA} armM4N {d nmir s VDDA}
+        armMI1P {d armb s VDDA} armMI2P {d ARMT s VDDA}
+    }
+    wire arm_pmos_g {
+        armM3P {g pp} armM3N {g pn} armM4P {g pp} armM4N {g pn} armMI1P {g cmp} armMI2P {g armb}
+    }
+}
+
 # arming and hit latches with the HIT driver, on VDDD
 
 set latch_sizes {
@@ -300,85 +464,109 @@ set latch_nets {
     MD2 {hit_b HIT VDDD     HIT VSS}
 }
 
-proc draw_latch {x0 y0} {
-    global latch_sizes latch_nets track_pitch
+# The nmos row sits half a pitch right of the pmos row, so that the stubs of
+# both rows can share the middle channel.
+proc draw_latch {x0} {
+    global latch_sizes latch_nets track_pitch cursor
 
     set bottom {VSS arm_n arm_q hit_n hit_w hit_q arm_b ARM hit_b HIT}
     set middle {VDDD arm_x arm_n arm_y arm_q hit_z hit_n hit_y hit_q arm_b ARM hit_b HIT ARMT CLR ZCO}
     set top {ARMT arm_q CLR arm_n ZCO hit_q hit_n arm_b hit_b}
 
-    channel latch_bottom $y0 $bottom
-    set ring_n1 [expr {$y0 + [llength $bottom] * $track_pitch}]
+    channel_here latch_bottom $bottom
+    set ring_n1 [expr {$cursor + 0.3}]
     set yn [expr {$ring_n1 + 2.9}]
     set ring_n2 [expr {$yn + 2.9}]
-    set ym [expr {$ring_n2 + 1.0}]
-    channel latch_middle $ym $middle
-    set ring_p1 [expr {$ym + [llength $middle] * $track_pitch + 0.2}]
+    set cursor [expr {$ring_n2 + 0.3}]
+    channel_here latch_middle $middle
+    set ring_p1 [expr {$cursor + 0.3}]
     set yp [expr {$ring_p1 + 4.4}]
     set ring_p2 [expr {$yp + 4.4}]
-    channel latch_top [expr {$ring_p2 + 1.0}] $top
+    set cursor [expr {$ring_p2 + 0.3}]
+    channel_here latch_top $top
 
     set x [expr {$x0 + 1.6}]
     foreach {name size} $latch_sizes {
         lassign $size wp wn
         lassign [dict get $latch_nets $name] gate pd ps nd ns
-        mos ${name}P pfet_01v8 $x $yp $wp 0.15 1
-        mos ${name}N nfet_01v8 [expr {$x + 0.7}] $yn $wn 0.15 1
-        link ${name}P g latch_top $gate
-        link ${name}P d latch_middle $pd
-        link ${name}P s latch_middle $ps
-        link ${name}N g latch_middle $gate
-        link ${name}N d latch_bottom $nd
-        link ${name}N s latch_bottom $ns
+        mos latch${name}P pfet_01v8 $x $yp $wp 0.15 1
+        mos latch${name}N nfet_01v8 [expr {$x + 0.7}] $yn $wn 0.15 1
+        link latch${name}P g latch_top $gate
+        link latch${name}P d latch_middle $pd
+        link latch${name}P s latch_middle $ps
+        link latch${name}N g latch_middle $gate
+        link latch${name}N d latch_bottom $nd
+        link latch${name}N s latch_bottom $ns
         set x [expr {$x + 1.4}]
     }
     set x1 [expr {$x + 0.5}]
 
     ptap_ring $x0 $ring_n1 $x1 $ring_n2
     ntap_ring $x0 $ring_p1 $x1 $ring_p2
-    ring_link [expr {$x0 + 0.7}] $ring_n1 latch_bottom VSS
-    ring_link [expr {$x0 + 0.7}] $ring_p1 latch_middle VDDD
+    tie_ring [list $x0 $ring_n1] latch_bottom VSS
+    tie_ring [list $x0 $ring_p1] latch_middle VDDD
+}
 
-    # risers between the three channels
-    set rx [expr {$x1 + 0.8}]
-    foreach {net chans} {
-        arm_n {latch_bottom latch_middle latch_top}
-        arm_q {latch_bottom latch_middle latch_top}
-        hit_n {latch_bottom latch_middle latch_top}
-        hit_q {latch_bottom latch_middle latch_top}
-        arm_b {latch_bottom latch_middle latch_top}
-        hit_b {latch_bottom latch_middle latch_top}
-        ARM {latch_bottom latch_middle}
-        HIT {latch_bottom latch_middle}
-        ARMT {latch_middle latch_top}
-        CLR {latch_middle latch_top}
-        ZCO {latch_middle latch_top}
-    } {
-        riser $net $rx $chans
-        set rx [expr {$rx + 0.8}]
+# Every net with tracks in more than one channel gets one met4 riser in the
+# field. The shielded nets come first, each between VSS risers.
+proc riser_field {x0 order} {
+    global span chan
+    set where {}
+    foreach key [array names span] {
+        lassign [split $key ,] ch net
+        dict lappend where $net $ch
     }
+    set nets $order
+    foreach net [lsort [dict keys $where]] {
+        if {$net ni $nets && [llength [dict get $where $net]] > 1} {
+            lappend nets $net
+        }
+    }
+    set x $x0
+    foreach net $nets {
+        if {[dict exists $where $net]} {
+            riser $net $x [dict get $where $net]
+            set x [expr {$x + 0.8}]
+        }
+    }
+    return $x
 }
 
-if {"latch" in $blocks} {
-    draw_latch 0 0
+set ports {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS}
+
+if {"arm" in $blocks} {
+    draw_arm 0
 }
+if {"latch" in $blocks} {
+    draw_latch 0
+}
+set field_end [riser_field -8 {}]
 
 draw_tracks
 set clashes [check_straps]
 
-# ports
-proc port {name ch} {
-    global span
-    label_at $name metal3 [lindex [lsort -real $span($ch,$name)] 0] [track $ch $name]
-}
-if {$blocks eq "latch"} {
-    foreach {name ch} {ARMT latch_top CLR latch_top ZCO latch_top ARM latch_bottom HIT latch_bottom VDDD latch_middle VSS latch_bottom} {
-        port $name $ch
+# ports on the top end of their riser, or on their track
+proc port {name} {
+    global span chan
+    foreach key [array names span] {
+        lassign [split $key ,] ch net
+        if {$net eq $name} {
+            label_at $name metal3 [expr {[lindex [lsort -real $span($key)] 0] - 0.3}] $chan($key)
+            return
+        }
     }
+    puts "no metal for port $name"
+}
+foreach name [expr {[info exists env(CORE_PORTS)] ? $env(CORE_PORTS) : $ports}] {
+    port $name
 }
 
 select top cell
 puts "core bbox [box values]"
+file mkdir [file dirname $out]
+gds write $out
+
+# Magic's full rules; the DRC style also switches the output style, so the GDS is written first
 drc style drc(full)
 drc check
 drc catchup
@@ -388,6 +576,4 @@ puts "strap clashes: $clashes"
 if {$errors > 0} {
     puts [drc listall why]
 }
-file mkdir [file dirname $out]
-gds write $out
 quit -noprompt
