@@ -339,6 +339,31 @@ proc res_row {x0 width l names} {
     set cursor [expr {$y + $l / 2.0 + 2.3 + 0.5}]
 }
 
+# cap_mim_m3_1 above the cursor; both plates are reached on met4 from a channel
+# below, the top plate at its centre and the bottom plate at its right-hand strip
+proc mim {name x0 size} {
+    global cursor dev
+    set y [expr {$cursor + 1.6 + $size / 2.0 + 0.2}]
+    set x [expr {$x0 + 1.0 + $size / 2.0}]
+    set cell [generate cap_mim_m3_1 w $size l $size]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    array set dev [list $name,x $x $name,y $y $name,size $size $name,kind mim]
+    set cursor [expr {$y + $size / 2.0 + 0.5}]
+}
+
+proc cap_tap {name plate ch net} {
+    global dev riser_width
+    set half [expr {$dev($name,size) / 2.0}]
+    set x [expr {$plate eq "top" ? $dev($name,x) : $dev($name,x) + $half + 0.67}]
+    set yt [track $ch $net]
+    cut 3 $x $yt
+    reach $ch $net $x
+    strap m4 $net [expr {$x - $riser_width / 2}] [expr {$yt - 0.2}] \
+        [expr {$x + $riser_width / 2}] [expr {$dev($name,y) - $half + 1.0}]
+}
+
 # terminal table: device, then pairs of terminal and net, all into one channel
 proc wire {ch table} {
     foreach {name pins} $table {
@@ -439,6 +464,153 @@ proc draw_arm {x0} {
     }
 }
 
+# zero-crossing comparator, SHOUT against the held reference ZREF
+
+set zc_sizes {
+    MB    {10 2 1}
+    MT1   {20 2 3}
+    MT2   {20 2 4}
+    MT3   {20 2 4}
+    MT4   {20 2 1}
+    M1    {10 1 4}
+    M2    {8 0.25 1}
+    M3    {3 0.15 1}
+    MS    {3 0.15 1}
+    M4    {2 0.35 1}
+    M7    {2 0.5 1}
+    MEN   {0.5 0.15 1}
+    MI1N  {0.5 0.15 1}
+    MI2N  {1 0.15 1}
+    MPRE  {1 0.15 1}
+    MENP  {1 0.15 1}
+    M5    {4 0.35 2}
+    MI1P  {1 0.15 1}
+    MI2P  {2 0.15 1}
+}
+set zc_load1_length 15.975
+set zc_load2_length 12.715
+set zc_degen_length 13.085
+
+proc zc_spec {name size type} {
+    global zc_sizes
+    return [list $name $type {*}[dict get $zc_sizes $size]]
+}
+
+proc draw_zc {x0} {
+    global cursor zc_load1_length zc_load2_length zc_degen_length
+    set n nfet_01v8
+    set lvt nfet_01v8_lvt
+    set p pfet_01v8
+
+    # bias mirror and the three tails
+    channel_here zc_bias_sd {VSS IB tail1 steer tail3 degen tail4}
+    set ring [mos_row $x0 [list \
+        [zc_spec zcMB MB $n] [zc_spec zcMT1 MT1 $n] [zc_spec zcMT2 MT2 $n] \
+        [zc_spec zcMT3 MT3 $n] [zc_spec zcMT4 MT4 $n]]]
+    tie_ring $ring zc_bias_sd VSS
+    channel_here zc_bias_g {IB}
+    wire zc_bias_sd {
+        zcMB {d IB s VSS} zcMT1 {d tail1 s VSS} zcMT2 {d steer s VSS}
+        zcMT3 {d tail3 s degen} zcMT4 {d tail4 s VSS}
+    }
+    wire zc_bias_g {zcMB {g IB} zcMT1 {g IB} zcMT2 {g IB} zcMT3 {g IB} zcMT4 {g IB}}
+
+    # first-stage pair, ABBA with dummies
+    channel_here zc_pair_sd {VSS tail1 p1 n1}
+    set ring [mos_row $x0 [list \
+        [zc_spec zcD1 M1 $lvt] [zc_spec zcM1P1 M1 $lvt] [zc_spec zcM1N1 M1 $lvt] \
+        [zc_spec zcM1N2 M1 $lvt] [zc_spec zcM1P2 M1 $lvt] [zc_spec zcD2 M1 $lvt]]]
+    tie_ring $ring zc_pair_sd VSS
+    channel_here zc_pair_g {VSS SHOUT VSS ZREF VSS}
+    wire zc_pair_sd {
+        zcD1 {d VSS s VSS} zcD2 {d VSS s VSS}
+        zcM1P1 {d p1 s tail1} zcM1P2 {d p1 s tail1} zcM1N1 {d n1 s tail1} zcM1N2 {d n1 s tail1}
+    }
+    wire zc_pair_g {
+        zcD1 {g VSS} zcD2 {g VSS} zcM1P1 {g SHOUT} zcM1P2 {g SHOUT} zcM1N1 {g ZREF} zcM1N2 {g ZREF}
+    }
+
+    # first-stage loads, four segments a side in ABBA order
+    channel_here zc_load1_b {VSS VDDA p1 n1 pa2 nb2}
+    res_row $x0 1.41 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcR1P3 zcR1N3 zcR1N4 zcR1P4 zcRD2}
+    channel_here zc_load1_t {VSS pa1 pa3 nb1 nb3}
+    wire zc_load1_b {
+        zcRD1 {b VSS} zcRD2 {b VSS}
+        zcR1P1 {b VDDA} zcR1P2 {b pa2} zcR1P3 {b pa2} zcR1P4 {b p1}
+        zcR1N1 {b VDDA} zcR1N2 {b nb2} zcR1N3 {b nb2} zcR1N4 {b n1}
+    }
+    wire zc_load1_t {
+        zcRD1 {t VSS} zcRD2 {t VSS}
+        zcR1P1 {t pa1} zcR1P2 {t pa1} zcR1P3 {t pa3} zcR1P4 {t pa3}
+        zcR1N1 {t nb1} zcR1N2 {t nb1} zcR1N3 {t nb3} zcR1N4 {t nb3}
+    }
+
+    # second-stage loads and the Widlar degeneration, side by side
+    channel_here zc_load2_b {VSS VDDA a2 b2 degen}
+    set base $cursor
+    res_row $x0 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}
+    set top $cursor
+    set cursor $base
+    res_row [expr {$x0 + 9.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}
+    set cursor [expr {max($top, $cursor)}]
+    channel_here zc_load2_t {VSS a_mid b_mid degen_mid}
+    wire zc_load2_b {
+        zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
+        zcR2A1 {b VDDA} zcR2A2 {b a2} zcR2B1 {b VDDA} zcR2B2 {b b2}
+        zcRG1 {b degen} zcRG2 {b VSS}
+    }
+    wire zc_load2_t {
+        zcRD3 {t VSS} zcRD4 {t VSS} zcRD5 {t VSS} zcRD6 {t VSS}
+        zcR2A1 {t a_mid} zcR2A2 {t a_mid} zcR2B1 {t b_mid} zcR2B2 {t b_mid}
+        zcRG1 {t degen_mid} zcRG2 {t degen_mid}
+    }
+
+    # second stage, latch pair, hold steering, level stage, buffer and precharge switch
+    channel_here zc_logic_sd {VSS VBL VSS ZREF VSS tail2 a2 b2 tail3 steer pa pb tail4 nmir cmp enb enbuf zcb ZCO}
+    set ring [mos_row $x0 [list \
+        [zc_spec zcMPRE MPRE $n] \
+        [zc_spec zcM2A M2 $lvt] [zc_spec zcM2B M2 $lvt] [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] \
+        [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n] [zc_spec zcM4A M4 $n] [zc_spec zcM4B M4 $n] \
+        [zc_spec zcM7A M7 $n] [zc_spec zcM7B M7 $n] [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] \
+        [zc_spec zcMI1N MI1N $n] [zc_spec zcMI2N MI2N $n]]]
+    tie_ring $ring zc_logic_sd VSS
+    channel_here zc_logic_g {ZPRE n1 p1 b2 a2 enbuf enb nmir ARM cmp zcb}
+    wire zc_logic_sd {
+        zcMPRE {d ZREF s VBL}
+        zcM2A {d a2 s tail2} zcM2B {d b2 s tail2} zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
+        zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcM4A {d pa s tail4} zcM4B {d pb s tail4}
+        zcM7A {d nmir s VSS} zcM7B {d cmp s VSS} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
+        zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
+    }
+    wire zc_logic_g {
+        zcMPRE {g ZPRE}
+        zcM2A {g n1} zcM2B {g p1} zcM3A {g b2} zcM3B {g a2} zcMS1 {g enbuf} zcMS2 {g enb}
+        zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMENN {g ARM} zcMEBN {g enb}
+        zcMI1N {g cmp} zcMI2N {g zcb}
+    }
+
+    channel_here zc_pmos_sd {VDDA enb enbuf pa pb cmp nmir zcb ZCO}
+    set ring [mos_row $x0 [list \
+        [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p] [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] \
+        [zc_spec zcM6A M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]]
+    tie_ring $ring zc_pmos_sd VDDA
+    channel_here zc_pmos_g {ARM enb pa pb cmp zcb}
+    wire zc_pmos_sd {
+        zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d pa s VDDA} zcM5B {d pb s VDDA}
+        zcM6A {d cmp s VDDA} zcM6B {d nmir s VDDA} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
+    }
+    wire zc_pmos_g {
+        zcMENP {g ARM} zcMEBP {g enb} zcM5A {g pa} zcM5B {g pb} zcM6A {g pa} zcM6B {g pb}
+        zcMI1P {g cmp} zcMI2P {g zcb}
+    }
+
+    # reference hold capacitor
+    channel_here zc_cap {VSS ZREF VSS}
+    mim zcCREF $x0 30
+    cap_tap zcCREF top zc_cap ZREF
+    cap_tap zcCREF bottom zc_cap VSS
+}
+
 # arming and hit latches with the HIT driver, on VDDD
 
 set latch_sizes {
@@ -534,6 +706,9 @@ proc riser_field {x0 order} {
 
 set ports {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS}
 
+if {"zc" in $blocks} {
+    draw_zc 0
+}
 if {"arm" in $blocks} {
     draw_arm 0
 }
@@ -555,8 +730,13 @@ proc port {name} {
             return
         }
     }
-    puts "no metal for port $name"
+    # a port that no device uses yet still gets a labelled pad
+    global pad_x
+    rect m3 $pad_x -1.0 [expr {$pad_x + 0.6}] -0.4
+    label_at $name metal3 [expr {$pad_x + 0.3}] -0.7
+    set pad_x [expr {$pad_x + 1.2}]
 }
+set pad_x 0
 foreach name [expr {[info exists env(CORE_PORTS)] ? $env(CORE_PORTS) : $ports}] {
     port $name
 }
