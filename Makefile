@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 RTL := rtl/heron_ctrl.sv
 
-.PHONY: all rtl sim pileup plots crossings test signoff pending clean
+.PHONY: all rtl sim pileup plots crossings test signoff pending clean layout layout-png
 
 all: rtl
 
@@ -47,6 +47,15 @@ crossings: all
 	  grep -h "^row" build/crossings/*.log | sort; \
 	  grep -h "^zc_offset" build/crossings/*.log; \
 	  exit $$status
+
+# drawn core
+MAGIC ?= magic
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.tcl
+	@mkdir -p build/gds
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/gds/core.log 2>&1
+	@grep -E "magic drc|strap clashes|riser fields" build/gds/core.log
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -1,7 +1,7 @@
 # HERON core layout, drawn with the kit's device generators (magic -dnull -noconsole)
 
 set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/gds/core.gds"}]
-set blocks [expr {[info exists env(CORE_BLOCKS)] ? $env(CORE_BLOCKS) : "latch"}]
+set blocks [expr {[info exists env(CORE_BLOCKS)] ? $env(CORE_BLOCKS) : "zc arm latch vth"}]
 set top [expr {[info exists env(CORE_CELL)] ? $env(CORE_CELL) : "core"}]
 
 # routing grid
@@ -109,18 +109,33 @@ proc fingers {name} {
     return $xs
 }
 
+# Block nets are scoped by the block's name; nets between blocks keep theirs.
+set shared {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF VDDA VDDD VSS ARMT ZCO}
+set scope ""
+set renamed {}
+
+proc net_of {net} {
+    global shared scope renamed
+    if {$net in $shared} {
+        return $net
+    }
+    if {[dict exists $renamed $net]} {
+        return [dict get $renamed $net]
+    }
+    return ${scope}_$net
+}
+
 # channels of horizontal met3 tracks, listed bottom up
 
 array set chan {}
 array set span {}
 
 proc channel {name y0 nets} {
-    global chan track_pitch
+    global chan track_pitch column chan_column
+    set chan_column($name) $column
     set i 0
     foreach net $nets {
-        if {$net ne "-"} {
-            set chan($name,$net) [expr {$y0 + $i * $track_pitch}]
-        }
+        set chan($name,[net_of $net]) [expr {$y0 + $i * $track_pitch}]
         incr i
     }
     set chan($name,top) [expr {$y0 + ($i - 1) * $track_pitch}]
@@ -187,6 +202,7 @@ proc stub {ch net x y {column 0}} {
 # join a device terminal (d, s, g, or a resistor's t and b heads) to its net's track
 proc link {name term ch net} {
     global dev
+    set net [net_of $net]
     set yt [track $ch $net]
     set up [expr {$yt > $dev($name,y)}]
     if {$dev($name,kind) eq "res"} {
@@ -316,7 +332,7 @@ proc mos_row {x0 specs {gap 0.8}} {
 # ring joined to its supply track in the channel below
 proc tie_ring {ring ch net} {
     lassign $ring x0 y0
-    stub $ch $net [expr {$x0 + 0.5}] $y0
+    stub $ch [net_of $net] [expr {$x0 + 0.5}] $y0
 }
 
 # res_high_po segments side by side, drawn as one array by the generator
@@ -355,6 +371,7 @@ proc mim {name x0 size} {
 
 proc cap_tap {name plate ch net} {
     global dev riser_width
+    set net [net_of $net]
     set half [expr {$dev($name,size) / 2.0}]
     set x [expr {$plate eq "top" ? $dev($name,x) : $dev($name,x) + $half + 0.67}]
     set yt [track $ch $net]
@@ -681,12 +698,20 @@ proc draw_latch {x0} {
 
 # Every net with tracks in more than one channel gets one met4 riser in the
 # field. The shielded nets come first, each between VSS risers.
-proc riser_field {x0 order} {
-    global span chan
+proc riser_field {x0 columns order} {
+    global span chan chan_column
     set where {}
     foreach key [array names span] {
         lassign [split $key ,] ch net
-        dict lappend where $net $ch
+        if {$chan_column($ch) in $columns} {
+            dict lappend where $net $ch
+        }
+    }
+    foreach key [array names chan] {
+        lassign [split $key ,] ch net
+        if {$net ne "top" && $chan_column($ch) eq "bridge" && [dict exists $where $net]} {
+            dict lappend where $net $ch
+        }
     }
     set nets $order
     foreach net [lsort [dict keys $where]] {
@@ -706,16 +731,51 @@ proc riser_field {x0 order} {
 
 set ports {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS}
 
+# Floor plan: the zero-crossing comparator on the left, then two riser fields,
+# then the arming comparator, the latches and the VTH filter. Nets of both
+# columns meet in the bridge channel under them.
+
+set left_field 49.0
+set right_field 72.0
+set right_x 97.0
+set column bridge
+set scope core
+set cursor -8.0
+channel_here bridge {VSS SHOUT VSS VBL VSS VDDA ARM ZCO}
+
+set column left
 if {"zc" in $blocks} {
+    set scope zc
+    set renamed {IB IB_ZC}
+    set cursor 0
     draw_zc 0
 }
+set column right
+set cursor 0
 if {"arm" in $blocks} {
-    draw_arm 0
+    set scope arm
+    set renamed {IB IB_ARM}
+    draw_arm $right_x
 }
 if {"latch" in $blocks} {
-    draw_latch 0
+    set scope latch
+    set renamed {}
+    draw_latch $right_x
 }
-set field_end [riser_field -8 {}]
+if {"vth" in $blocks} {
+    set scope core
+    set renamed {}
+    channel_here vth_cap {VSS VTH VSS VBL VSS}
+    mim CVTH $right_x 30
+    cap_tap CVTH top vth_cap VTH
+    cap_tap CVTH bottom vth_cap VBL
+}
+set left_end [riser_field $left_field left {VSS SHOUT VSS ZREF VSS VBL VSS}]
+set right_end [riser_field $right_field right {VSS SHOUT VSS VTH VSS VBL VSS}]
+puts "riser fields end at $left_end and $right_end"
+if {$left_end > $right_field - 0.5 || $right_end > $right_x - 0.5} {
+    puts "riser fields overlap"
+}
 
 draw_tracks
 set clashes [check_straps]
