@@ -4,6 +4,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/heron.toml
 IVERILOG ?= iverilog
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 RTL := rtl/heron_ctrl.sv
 
@@ -54,8 +55,14 @@ layout: build/gds/core.gds
 
 build/gds/core.gds: layout/core.tcl
 	@mkdir -p build/gds
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl > build/gds/core.log 2>&1
-	@grep -E "magic drc|strap clashes|riser fields" build/gds/core.log
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl \
+	  < /dev/null > build/gds/core.log 2>&1 || true
+	@grep -E "magic drc|strap clashes|riser fields" build/gds/core.log || true
+	@grep -q "^layout clean" build/gds/core.log || { rm -f $@; echo "layout failed, see build/gds/core.log"; exit 1; }
+
+# picture of the core for the design notes
+layout-png: build/gds/core.gds
+	$(PYTHON_EXE) doc/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 signoff: all
 	$(SIGNOFF) run $(CONFIG)

@@ -73,17 +73,6 @@ proc mos {name type x y w l nf} {
     }
 }
 
-# res_high_po segment, body vertical, one head at each end
-proc res {name width x y l} {
-    global dev
-    set type [dict get {0.35 res_high_po_0p35 0.69 res_high_po_0p69 1.41 res_high_po_1p41} $width]
-    set cell [generate $type w $width l $l guard 0]
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [um $x] [um $y]
-    identify $name
-    array set dev [list $name,x $x $name,y $y $name,w $width $name,l $l $name,kind res]
-}
-
 # x of every source/drain column: even columns are d, odd are s
 proc columns {name which} {
     global dev
@@ -91,7 +80,7 @@ proc columns {name which} {
     set x0 [expr {$dev($name,x) - $dev($name,nf) * $pitch / 2.0}]
     set xs {}
     for {set k 0} {$k <= $dev($name,nf)} {incr k} {
-        if {$which eq "all" || ($which eq "d" && $k % 2 == 0) || ($which eq "s" && $k % 2 == 1)} {
+        if {($which eq "d" && $k % 2 == 0) || ($which eq "s" && $k % 2 == 1)} {
             lappend xs [expr {$x0 + $k * $pitch}]
         }
     }
@@ -773,7 +762,8 @@ if {"vth" in $blocks} {
 set left_end [riser_field $left_field left {VSS SHOUT VSS ZREF VSS VBL VSS}]
 set right_end [riser_field $right_field right {VSS SHOUT VSS VTH VSS VBL VSS}]
 puts "riser fields end at $left_end and $right_end"
-if {$left_end > $right_field - 0.5 || $right_end > $right_x - 0.5} {
+set overlap [expr {$left_end > $right_field - 0.5 || $right_end > $right_x - 0.5}]
+if {$overlap} {
     puts "riser fields overlap"
 }
 
@@ -816,4 +806,10 @@ puts "strap clashes: $clashes"
 if {$errors > 0} {
     puts [drc listall why]
 }
+if {$errors > 0 || $clashes > 0 || $overlap} {
+    file delete $out
+    puts "layout rejected"
+    exit 1
+}
+puts "layout clean"
 quit -noprompt
