@@ -119,15 +119,22 @@ proc net_of {net} {
 array set chan {}
 array set span {}
 
+# A net named twice gets a shield track for each further name: it runs the
+# whole width of the channel and is joined only at its riser.
 proc channel {name y0 nets} {
-    global chan track_pitch column chan_column
+    global chan track_pitch column chan_column shields
     set chan_column($name) $column
     set i 0
     foreach net $nets {
-        set chan($name,[net_of $net]) [expr {$y0 + $i * $track_pitch}]
+        set net [net_of $net]
+        set y [expr {$y0 + $i * $track_pitch}]
+        if {[info exists chan($name,$net)]} {
+            lappend shields($name,$net) $y
+        } else {
+            set chan($name,$net) $y
+        }
         incr i
     }
-    set chan($name,top) [expr {$y0 + ($i - 1) * $track_pitch}]
 }
 
 proc track {ch net} {
@@ -221,13 +228,19 @@ proc link {name term ch net} {
 
 # met4 riser joining one net's tracks in several channels
 proc riser {net x chans} {
-    global riser_width
+    global riser_width shields
     set ys {}
     foreach ch $chans {
         set y [track $ch $net]
         lappend ys $y
         cut 3 $x $y
         reach $ch $net $x
+        if {[info exists shields($ch,$net)]} {
+            foreach y $shields($ch,$net) {
+                lappend ys $y
+                cut 3 $x $y
+            }
+        }
     }
     set ys [lsort -real $ys]
     strap m4 $net [expr {$x - $riser_width / 2}] [expr {[lindex $ys 0] - 0.2}] \
@@ -235,12 +248,24 @@ proc riser {net x chans} {
 }
 
 proc draw_tracks {} {
-    global span chan track_width
+    global span chan track_width shields
     foreach key [array names span] {
         set xs [lsort -real $span($key)]
         set y $chan($key)
         strap m3 [lindex [split $key ,] 1] [expr {[lindex $xs 0] - 0.35}] [expr {$y - $track_width / 2}] \
             [expr {[lindex $xs end] + 0.35}] [expr {$y + $track_width / 2}]
+    }
+    foreach key [array names shields] {
+        lassign [split $key ,] ch net
+        set xs {}
+        foreach other [array names span $ch,*] {
+            lappend xs {*}$span($other)
+        }
+        set xs [lsort -real $xs]
+        foreach y $shields($key) {
+            strap m3 $net [expr {[lindex $xs 0] - 0.35}] [expr {$y - $track_width / 2}] \
+                [expr {[lindex $xs end] + 0.35}] [expr {$y + $track_width / 2}]
+        }
     }
 }
 
@@ -690,7 +715,7 @@ proc draw_latch {x0} {
 proc riser_field {x0 columns order} {
     global span chan chan_column
     set where {}
-    foreach key [array names span] {
+    foreach key [array names chan] {
         lassign [split $key ,] ch net
         if {$chan_column($ch) in $columns} {
             dict lappend where $net $ch
@@ -698,7 +723,7 @@ proc riser_field {x0 columns order} {
     }
     foreach key [array names chan] {
         lassign [split $key ,] ch net
-        if {$net ne "top" && $chan_column($ch) eq "bridge" && [dict exists $where $net]} {
+        if {$chan_column($ch) eq "bridge" && [dict exists $where $net]} {
             dict lappend where $net $ch
         }
     }
