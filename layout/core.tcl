@@ -795,7 +795,7 @@ if {$overlap} {
 draw_tracks
 set clashes [check_straps]
 
-# ports on the top end of their riser, or on their track
+# each port is labelled at the left end of one of its tracks
 proc port {name} {
     global span chan
     foreach key [array names span] {
