@@ -439,7 +439,7 @@ proc draw_arm {x0} {
         [arm_spec armM2P M2 $n] [arm_spec armM2N M2 $n] [arm_spec armM5A M5 $n] \
         [arm_spec armM5B M5 $n] [arm_spec armMI1N MI1N $n] [arm_spec armMI2N MI2N $n]]]
     tie_ring $ring arm_bias_sd VSS
-    channel_here arm_bias_g {IB n1 p1 nmir cmp armb}
+    channel_here arm_bias_g {VSS p1 n1 VSS IB nmir cmp armb}
     wire arm_bias_sd {
         armMB {d IB s VSS} armMT1 {d tail1 s VSS} armMT2 {d tail2 s VSS}
         armM2P {d pp s tail2} armM2N {d pn s tail2} armM5A {d nmir s VSS}
@@ -451,7 +451,7 @@ proc draw_arm {x0} {
     }
 
     # input pair: ABBA with the neutralization devices in the middle
-    channel_here arm_pair_sd {VSS tail1 p1 n1}
+    channel_here arm_pair_sd {VSS tail1 VSS p1 n1 VSS}
     set ring [mos_row $x0 [list \
         [arm_spec armD1 M1 $lvt] [arm_spec armM1P1 M1 $lvt] [arm_spec armM1N1 M1 $lvt] \
         [arm_spec armMCN M1 $lvt] [arm_spec armMCP M1 $lvt] \
@@ -469,7 +469,7 @@ proc draw_arm {x0} {
     }
 
     # loads, two segments a side, interdigitated
-    channel_here arm_load_b {VSS VDDA p1 n1}
+    channel_here arm_load_b {VSS n1 VDDA p1 VSS}
     res_row $x0 0.35 $arm_res_length {armRD1 armR1P1 armR1N1 armR1N2 armR1P2 armRD2}
     channel_here arm_load_t {VSS p_mid n_mid}
     wire arm_load_b {
@@ -547,7 +547,7 @@ proc draw_zc {x0} {
     wire zc_bias_g {zcMB {g IB} zcMT1 {g IB} zcMT2 {g IB} zcMT3 {g IB} zcMT4 {g IB}}
 
     # first-stage pair, ABBA with dummies
-    channel_here zc_pair_sd {VSS tail1 p1 n1}
+    channel_here zc_pair_sd {VSS tail1 VSS p1 n1 VSS}
     set ring [mos_row $x0 [list \
         [zc_spec zcD1 M1 $lvt] [zc_spec zcM1P1 M1 $lvt] [zc_spec zcM1N1 M1 $lvt] \
         [zc_spec zcM1N2 M1 $lvt] [zc_spec zcM1P2 M1 $lvt] [zc_spec zcD2 M1 $lvt]]]
@@ -562,7 +562,7 @@ proc draw_zc {x0} {
     }
 
     # first-stage loads, four segments a side in ABBA order
-    channel_here zc_load1_b {VSS VDDA p1 n1 pa2 nb2}
+    channel_here zc_load1_b {VSS pa2 n1 VDDA p1 nb2 VSS}
     res_row $x0 1.41 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcR1P3 zcR1N3 zcR1N4 zcR1P4 zcRD2}
     channel_here zc_load1_t {VSS pa1 pa3 nb1 nb3}
     wire zc_load1_b {
@@ -605,7 +605,7 @@ proc draw_zc {x0} {
         [zc_spec zcM7A M7 $n] [zc_spec zcM7B M7 $n] [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] \
         [zc_spec zcMI1N MI1N $n] [zc_spec zcMI2N MI2N $n]]]
     tie_ring $ring zc_logic_sd VSS
-    channel_here zc_logic_g {ZPRE n1 p1 b2 a2 enbuf enb nmir ARM cmp zcb}
+    channel_here zc_logic_g {VSS p1 n1 VSS b2 a2 enbuf enb nmir ARM cmp zcb ZPRE}
     wire zc_logic_sd {
         zcMPRE {d ZREF s VBL}
         zcM2A {d a2 s tail2} zcM2B {d b2 s tail2} zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
