@@ -153,10 +153,14 @@ proc reach {ch net x} {
 # every strap is kept, to find two nets that touch on one layer
 set straps {}
 
-proc strap {layer net x1 y1 x2 y2} {
+proc record {layer net x1 y1 x2 y2} {
     global straps
     lappend straps [list $layer $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
         [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc strap {layer net x1 y1 x2 y2} {
+    record $layer $net $x1 $y1 $x2 $y2
     rect $layer $x1 $y1 $x2 $y2
 }
 
@@ -189,8 +193,9 @@ proc stub {ch net x y {column 0}} {
     } else {
         cut 1 $x $y
     }
-    set pad [expr {$yt > $y ? 0.19 : -0.19}]
-    strap m2 $net [expr {$x - $stub_width / 2}] [expr {$y - $pad}] [expr {$x + $stub_width / 2}] [expr {$yt + $pad}]
+    set dir [expr {$yt > $y ? 1 : -1}]
+    rect m2 [expr {$x - $stub_width / 2}] [expr {$y - 0.13 * $dir}] [expr {$x + $stub_width / 2}] [expr {$yt + 0.13 * $dir}]
+    record m2 $net [expr {$x - $stub_width / 2}] [expr {$y - 0.18 * $dir}] [expr {$x + $stub_width / 2}] [expr {$yt + 0.18 * $dir}]
     cut 2 $x $yt
     reach $ch $net $x
 }
@@ -296,11 +301,6 @@ proc ntap_ring {x1 y1 x2 y2} {
     ring_metal $x1 $y1 $x2 $y2
 }
 
-# a ring side joined to a track at x
-proc ring_link {x y ch net} {
-    stub $ch $net $x $y
-}
-
 cellname create $top
 load $top
 box values 0 0 0 0
@@ -367,6 +367,19 @@ proc res_row {x0 width l names} {
         incr i
     }
     set cursor [expr {$y + $l / 2.0 + 2.3 + 0.5}]
+}
+
+# res_high_po arrays side by side in one band, each given as {x0 width length names}
+proc res_band {arrays} {
+    global cursor
+    set base $cursor
+    set top $cursor
+    foreach array $arrays {
+        set cursor $base
+        res_row {*}$array
+        set top [expr {max($top, $cursor)}]
+    }
+    set cursor $top
 }
 
 # cap_mim_m3_1 above the cursor; both plates are reached on met4 from a channel
@@ -496,6 +509,7 @@ proc draw_arm {x0} {
 }
 
 # zero-crossing comparator, SHOUT against the held reference ZREF
+# Each entry is one drawn unit {w l nf}; pairs drawn as ABBA have two units a side.
 
 set zc_sizes {
     MB    {10 2 1}
@@ -504,7 +518,8 @@ set zc_sizes {
     MT3   {20 2 4}
     MT4   {20 2 1}
     M1    {10 1 4}
-    M2    {8 0.25 1}
+    M2A   {8 0.5 1}
+    M2B   {8.45 0.5 1}
     M3    {3 0.15 1}
     MS    {3 0.15 1}
     M4    {2 0.35 1}
@@ -512,23 +527,58 @@ set zc_sizes {
     MEN   {0.5 0.15 1}
     MI1N  {0.5 0.15 1}
     MI2N  {1 0.15 1}
-    MPRE  {1 0.15 1}
     MENP  {1 0.15 1}
     M5    {4 0.35 2}
     MI1P  {1 0.15 1}
     MI2P  {2 0.15 1}
+    MSW   {0.42 0.15 1}
 }
-set zc_load1_length 15.975
+set zc_load1_length 15.3
 set zc_load2_length 12.715
 set zc_degen_length 13.085
+
+# the reference loop: slow and fast integrators, their bias, switches and precharge
+set loop_sizes {
+    MRN   {1 10 1}
+    MFT   {2 10 1}
+    MRD   {3.5 8 1}
+    MST   {1 8 1}
+    MSI   {2 8 1}
+    MSM   {4 6 1}
+    MSC   {2 2 1}
+    MFI   {8 2 1}
+    MFM   {8 1 1}
+    MFS1  {0.84 0.15 1}
+    MFSX  {0.42 0.15 1}
+    MFS2  {1 0.15 1}
+    MFS3  {0.42 0.15 1}
+    MFIN  {0.5 0.15 1}
+    MPIN  {0.5 0.15 1}
+    MPRN  {1 0.15 1}
+    MRP   {10 4 1}
+    MRS   {1 4 1}
+    MSL   {20 8 1}
+    MSO   {4 8 1}
+    MFL   {4 2 2}
+    MFO   {4 2 1}
+    MPRP  {1 0.15 1}
+    MPIP  {1 0.15 1}
+    MFIP  {1 0.15 1}
+}
+set zref_cap_size 38.7
 
 proc zc_spec {name size type} {
     global zc_sizes
     return [list $name $type {*}[dict get $zc_sizes $size]]
 }
 
+proc loop_spec {name size type} {
+    global loop_sizes
+    return [list $name $type {*}[dict get $loop_sizes $size]]
+}
+
 proc draw_zc {x0} {
-    global cursor zc_load1_length zc_load2_length zc_degen_length
+    global zc_load1_length zc_load2_length zc_degen_length
     set n nfet_01v8
     set lvt nfet_01v8_lvt
     set p pfet_01v8
@@ -561,85 +611,176 @@ proc draw_zc {x0} {
         zcD1 {g VSS} zcD2 {g VSS} zcM1P1 {g SHOUT} zcM1P2 {g SHOUT} zcM1N1 {g ZREF} zcM1N2 {g ZREF}
     }
 
-    # first-stage loads, four segments a side in ABBA order
-    channel_here zc_load1_b {VSS pa2 n1 VDDA p1 nb2 VSS}
-    res_row $x0 1.41 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcR1P3 zcR1N3 zcR1N4 zcR1P4 zcRD2}
-    channel_here zc_load1_t {VSS pa1 pa3 nb1 nb3}
-    wire zc_load1_b {
-        zcRD1 {b VSS} zcRD2 {b VSS}
-        zcR1P1 {b VDDA} zcR1P2 {b pa2} zcR1P3 {b pa2} zcR1P4 {b p1}
-        zcR1N1 {b VDDA} zcR1N2 {b nb2} zcR1N3 {b nb2} zcR1N4 {b n1}
-    }
-    wire zc_load1_t {
-        zcRD1 {t VSS} zcRD2 {t VSS}
-        zcR1P1 {t pa1} zcR1P2 {t pa1} zcR1P3 {t pa3} zcR1P4 {t pa3}
-        zcR1N1 {t nb1} zcR1N2 {t nb1} zcR1N3 {t nb3} zcR1N4 {t nb3}
-    }
-
-    # second-stage loads and the Widlar degeneration, side by side
-    channel_here zc_load2_b {VSS VDDA a2 b2 degen}
-    set base $cursor
-    res_row $x0 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}
-    set top $cursor
-    set cursor $base
-    res_row [expr {$x0 + 9.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}
-    set cursor [expr {max($top, $cursor)}]
-    channel_here zc_load2_t {VSS a_mid b_mid degen_mid}
-    wire zc_load2_b {
-        zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
+    # loads of both stages, ABBA, beside the Widlar degeneration
+    channel_here zc_load_b {VSS n1 VDDA p1 VSS a2 b2 degen}
+    res_band [list \
+        [list $x0 0.69 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcRD2}] \
+        [list [expr {$x0 + 10.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
+        [list [expr {$x0 + 20.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
+    channel_here zc_load_t {VSS p_mid n_mid a_mid b_mid degen_mid}
+    wire zc_load_b {
+        zcRD1 {b VSS} zcRD2 {b VSS} zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
+        zcR1P1 {b VDDA} zcR1P2 {b p1} zcR1N1 {b VDDA} zcR1N2 {b n1}
         zcR2A1 {b VDDA} zcR2A2 {b a2} zcR2B1 {b VDDA} zcR2B2 {b b2}
         zcRG1 {b degen} zcRG2 {b VSS}
     }
-    wire zc_load2_t {
-        zcRD3 {t VSS} zcRD4 {t VSS} zcRD5 {t VSS} zcRD6 {t VSS}
+    wire zc_load_t {
+        zcRD1 {t VSS} zcRD2 {t VSS} zcRD3 {t VSS} zcRD4 {t VSS} zcRD5 {t VSS} zcRD6 {t VSS}
+        zcR1P1 {t p_mid} zcR1P2 {t p_mid} zcR1N1 {t n_mid} zcR1N2 {t n_mid}
         zcR2A1 {t a_mid} zcR2A2 {t a_mid} zcR2B1 {t b_mid} zcR2B2 {t b_mid}
         zcRG1 {t degen_mid} zcRG2 {t degen_mid}
     }
 
-    # second stage, latch pair, hold steering, level stage, buffer and precharge switch
-    channel_here zc_logic_sd {VSS VBL VSS ZREF VSS tail2 a2 b2 tail3 steer pa pb tail4 nmir cmp enb enbuf zcb ZCO}
+    # second-stage pair (ABBA), latch pair, hold steering, level stage and buffer
+    channel_here zc_logic_sd {VSS tail2 a2 b2 tail3 steer pa pb tail4 nmir cmp enb enbuf zcb ZCO}
     set ring [mos_row $x0 [list \
-        [zc_spec zcMPRE MPRE $n] \
-        [zc_spec zcM2A M2 $lvt] [zc_spec zcM2B M2 $lvt] [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] \
+        [zc_spec zcD3 M2A $lvt] [zc_spec zcM2A1 M2A $lvt] [zc_spec zcM2B1 M2B $lvt] \
+        [zc_spec zcM2B2 M2B $lvt] [zc_spec zcM2A2 M2A $lvt] [zc_spec zcD4 M2A $lvt] \
+        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] \
         [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n] [zc_spec zcM4A M4 $n] [zc_spec zcM4B M4 $n] \
         [zc_spec zcM7A M7 $n] [zc_spec zcM7B M7 $n] [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] \
         [zc_spec zcMI1N MI1N $n] [zc_spec zcMI2N MI2N $n]]]
     tie_ring $ring zc_logic_sd VSS
-    channel_here zc_logic_g {VSS p1 n1 VSS b2 a2 enbuf enb nmir ARM cmp zcb ZPRE}
+    channel_here zc_logic_g {VSS p1 n1 VSS b2 a2 enbuf enb nmir ARM cmp zcb}
     wire zc_logic_sd {
-        zcMPRE {d ZREF s VBL}
-        zcM2A {d a2 s tail2} zcM2B {d b2 s tail2} zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
+        zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
+        zcM2A1 {d a2 s tail2} zcM2A2 {d a2 s tail2} zcM2B1 {d b2 s tail2} zcM2B2 {d b2 s tail2}
+        zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
         zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcM4A {d pa s tail4} zcM4B {d pb s tail4}
         zcM7A {d nmir s VSS} zcM7B {d cmp s VSS} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
         zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
     }
     wire zc_logic_g {
-        zcMPRE {g ZPRE}
-        zcM2A {g n1} zcM2B {g p1} zcM3A {g b2} zcM3B {g a2} zcMS1 {g enbuf} zcMS2 {g enb}
+        zcD3 {g VSS} zcD4 {g VSS}
+        zcM2A1 {g n1} zcM2A2 {g n1} zcM2B1 {g p1} zcM2B2 {g p1} zcM3A {g b2} zcM3B {g a2}
+        zcMS1 {g enbuf} zcMS2 {g enb}
         zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMENN {g ARM} zcMEBN {g enb}
         zcMI1N {g cmp} zcMI2N {g zcb}
     }
 
-    channel_here zc_pmos_sd {VDDA enb enbuf pa pb cmp nmir zcb ZCO}
+    # mirrors, enable inverters, buffer and the loop's sense switches
+    channel_here zc_pmos_sd {VDDA enb enbuf pa pb cmp nmir zcb ZCO VSS p1 n1 VSS p1_sense n1_sense}
     set ring [mos_row $x0 [list \
         [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p] [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] \
-        [zc_spec zcM6A M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]]
+        [zc_spec zcM6A M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p] \
+        [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
     tie_ring $ring zc_pmos_sd VDDA
-    channel_here zc_pmos_g {ARM enb pa pb cmp zcb}
+    channel_here zc_pmos_g {ARM enb pa pb cmp zcb enbuf}
     wire zc_pmos_sd {
         zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d pa s VDDA} zcM5B {d pb s VDDA}
         zcM6A {d cmp s VDDA} zcM6B {d nmir s VDDA} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
+        zcMSWP {d p1_sense s p1} zcMSWN {d n1_sense s n1}
     }
     wire zc_pmos_g {
         zcMENP {g ARM} zcMEBP {g enb} zcM5A {g pa} zcM5B {g pb} zcM6A {g pa} zcM6B {g pb}
-        zcMI1P {g cmp} zcMI2P {g zcb}
+        zcMI1P {g cmp} zcMI2P {g zcb} zcMSWP {g enbuf} zcMSWN {g enbuf}
+    }
+}
+
+proc draw_loop {x0} {
+    global zref_cap_size
+    set n nfet_01v8
+    set lvt nfet_01v8_lvt
+    set p pfet_01v8
+
+    # bias of the slow tail, and the fast tail
+    channel_here loop_n1_sd {VSS slow_ref fast_tail slow_bias slow_tail}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMRN MRN $n] [loop_spec lpMFT MFT $n] [loop_spec lpMRD MRD $n] [loop_spec lpMST MST $n]]]
+    tie_ring $ring loop_n1_sd VSS
+    channel_here loop_n1_g {IB slow_bias}
+    wire loop_n1_sd {
+        lpMRN {d slow_ref s VSS} lpMFT {d fast_tail s VSS} lpMRD {d slow_bias s VSS} lpMST {d slow_tail s VSS}
+    }
+    wire loop_n1_g {lpMRN {g IB} lpMFT {g IB} lpMRD {g slow_bias} lpMST {g slow_bias}}
+
+    # slow integrator pair and its cascoded mirror
+    channel_here loop_n2_sd {VSS ZREF VSS slow_tail slow_up slow_down slow_mirror slow_drain slow_cascode}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMSU MSI $n] [loop_spec lpMSD MSI $n] [loop_spec lpMSMD MSM $n] [loop_spec lpMSMO MSM $n] \
+        [loop_spec lpMSMC MSC $n] [loop_spec lpMSMK MSC $n]]]
+    tie_ring $ring loop_n2_sd VSS
+    channel_here loop_n2_g {VSS n1_sense VSS p1_sense VSS slow_mirror slow_cascode}
+    wire loop_n2_sd {
+        lpMSU {d slow_up s slow_tail} lpMSD {d slow_down s slow_tail}
+        lpMSMD {d slow_mirror s VSS} lpMSMO {d slow_drain s VSS}
+        lpMSMC {d slow_cascode s slow_mirror} lpMSMK {d ZREF s slow_drain}
+    }
+    wire loop_n2_g {
+        lpMSU {g n1_sense} lpMSD {g p1_sense} lpMSMD {g slow_mirror} lpMSMO {g slow_mirror}
+        lpMSMC {g slow_cascode} lpMSMK {g slow_cascode}
+    }
+
+    # fast integrator, its mirror, the output T switch and the precharge switch
+    channel_here loop_n3_sd {VSS ZREF VSS VBL VSS fast_tail fast_up fast_down fast_mirror fast_drain fast_cascode fast_out fast_middle fast_b pre_b}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMFU MFI $n] [loop_spec lpMFD MFI $n] [loop_spec lpMFMD MFM $n] [loop_spec lpMFMO MFM $n] \
+        [loop_spec lpMFMC MFM $n] [loop_spec lpMFMK MFM $n] [loop_spec lpMFS1 MFS1 $lvt] \
+        [loop_spec lpMFSX MFSX $lvt] [loop_spec lpMFS2 MFS2 $lvt] [loop_spec lpMFS3 MFS3 $n] \
+        [loop_spec lpMFIN MFIN $n] [loop_spec lpMPIN MPIN $n] [loop_spec lpMPRN MPRN $n]]]
+    tie_ring $ring loop_n3_sd VSS
+    channel_here loop_n3_g {VSS n1_sense VSS p1_sense VSS fast_mirror fast_cascode ZFAST fast_b ZPRE}
+    wire loop_n3_sd {
+        lpMFU {d fast_up s fast_tail} lpMFD {d fast_down s fast_tail}
+        lpMFMD {d fast_mirror s VSS} lpMFMO {d fast_drain s VSS}
+        lpMFMC {d fast_cascode s fast_mirror} lpMFMK {d fast_out s fast_drain}
+        lpMFS1 {d ZREF s fast_middle} lpMFSX {d ZREF s ZREF} lpMFS2 {d fast_middle s fast_out}
+        lpMFS3 {d fast_middle s VBL} lpMFIN {d fast_b s VSS} lpMPIN {d pre_b s VSS} lpMPRN {d ZREF s VBL}
+    }
+    wire loop_n3_g {
+        lpMFU {g n1_sense} lpMFD {g p1_sense} lpMFMD {g fast_mirror} lpMFMO {g fast_mirror}
+        lpMFMC {g fast_cascode} lpMFMK {g fast_cascode} lpMFS1 {g ZFAST} lpMFSX {g fast_b}
+        lpMFS2 {g ZFAST} lpMFS3 {g fast_b} lpMFIN {g ZFAST} lpMPIN {g ZPRE} lpMPRN {g ZPRE}
+    }
+
+    # slow tail reference: one wide device against five narrow ones in series
+    channel_here loop_p1_sd {VDDA slow_ref slow_s1 slow_s2 slow_s3 slow_s4 slow_bias}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMRP MRP $p] [loop_spec lpMRS1 MRS $p] [loop_spec lpMRS2 MRS $p] \
+        [loop_spec lpMRS3 MRS $p] [loop_spec lpMRS4 MRS $p] [loop_spec lpMRS5 MRS $p]]]
+    tie_ring $ring loop_p1_sd VDDA
+    channel_here loop_p1_g {slow_ref}
+    wire loop_p1_sd {
+        lpMRP {d slow_ref s VDDA} lpMRS1 {d slow_s1 s VDDA} lpMRS2 {d slow_s2 s slow_s1}
+        lpMRS3 {d slow_s3 s slow_s2} lpMRS4 {d slow_s4 s slow_s3} lpMRS5 {d slow_bias s slow_s4}
+    }
+    wire loop_p1_g {
+        lpMRP {g slow_ref} lpMRS1 {g slow_ref} lpMRS2 {g slow_ref} lpMRS3 {g slow_ref}
+        lpMRS4 {g slow_ref} lpMRS5 {g slow_ref}
+    }
+
+    # slow integrator loads and outputs, each output beside its diode
+    channel_here loop_p2_sd {VDDA slow_up slow_down slow_cascode VSS ZREF VSS}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMSUO MSO $p] [loop_spec lpMSUL MSL $p] [loop_spec lpMSDL MSL $p] [loop_spec lpMSDO MSO $p]]]
+    tie_ring $ring loop_p2_sd VDDA
+    channel_here loop_p2_g {slow_up slow_down}
+    wire loop_p2_sd {
+        lpMSUO {d ZREF s VDDA} lpMSUL {d slow_up s VDDA} lpMSDL {d slow_down s VDDA} lpMSDO {d slow_cascode s VDDA}
+    }
+    wire loop_p2_g {lpMSUO {g slow_up} lpMSUL {g slow_up} lpMSDL {g slow_down} lpMSDO {g slow_down}}
+
+    # fast integrator loads and outputs, precharge pmos and the two inverters
+    channel_here loop_p3_sd {VDDA fast_up fast_down fast_out fast_cascode pre_b fast_b VSS ZREF VSS VBL VSS}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMFUO MFO $p] [loop_spec lpMFUL MFL $p] [loop_spec lpMFDL MFL $p] [loop_spec lpMFDO MFO $p] \
+        [loop_spec lpMPRP MPRP $p] [loop_spec lpMPIP MPIP $p] [loop_spec lpMFIP MFIP $p]]]
+    tie_ring $ring loop_p3_sd VDDA
+    channel_here loop_p3_g {fast_up fast_down pre_b ZPRE ZFAST}
+    wire loop_p3_sd {
+        lpMFUO {d fast_out s VDDA} lpMFUL {d fast_up s VDDA} lpMFDL {d fast_down s VDDA}
+        lpMFDO {d fast_cascode s VDDA} lpMPRP {d ZREF s VBL} lpMPIP {d pre_b s VDDA} lpMFIP {d fast_b s VDDA}
+    }
+    wire loop_p3_g {
+        lpMFUO {g fast_up} lpMFUL {g fast_up} lpMFDL {g fast_down} lpMFDO {g fast_down}
+        lpMPRP {g pre_b} lpMPIP {g ZPRE} lpMFIP {g ZFAST}
     }
 
     # reference hold capacitor
-    channel_here zc_cap {VSS ZREF VSS}
-    mim zcCREF $x0 30
-    cap_tap zcCREF top zc_cap ZREF
-    cap_tap zcCREF bottom zc_cap VSS
+    channel_here zref_cap {VSS ZREF VSS}
+    mim CZ $x0 $zref_cap_size
+    cap_tap CZ top zref_cap ZREF
+    cap_tap CZ bottom zref_cap VSS
 }
 
 # arming and hit latches with the HIT driver, on VDDD
@@ -745,24 +886,31 @@ proc riser_field {x0 columns order} {
 
 set ports {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS}
 
-# Floor plan: the zero-crossing comparator on the left, then two riser fields,
-# then the arming comparator, the latches and the VTH filter. Nets of both
-# columns meet in the bridge channel under them.
+# Floor plan, left to right: the reference loop with its capacitor, a riser
+# field, the zero-crossing comparator, its field, the field of the right-hand
+# column, then the arming comparator, the latches and the VTH filter. Nets
+# that pass between columns meet in the bridge channel under all of them.
 
-set left_field 49.0
-set right_field 72.0
-set right_x 97.0
+set loop_x 0.0
+set loop_field 44.0
+set zc_x 66.0
+set zc_field 113.0
+set right_field 136.0
+set right_x 160.0
+
 set column bridge
-set scope core
-set cursor -8.0
-channel_here bridge {VSS SHOUT VSS VBL VSS VDDA ARM ZCO}
+set scope zc
+set renamed {IB IB_ZC}
+set cursor -12.0
+channel_here bridge {VSS SHOUT VSS VBL VSS ZREF VSS VDDA ARM ZCO IB p1_sense n1_sense}
 
-set column left
 if {"zc" in $blocks} {
-    set scope zc
-    set renamed {IB IB_ZC}
+    set column loop
     set cursor 0
-    draw_zc 0
+    draw_loop $loop_x
+    set column zc
+    set cursor 0
+    draw_zc $zc_x
 }
 set column right
 set cursor 0
@@ -784,10 +932,14 @@ if {"vth" in $blocks} {
     cap_tap CVTH top vth_cap VTH
     cap_tap CVTH bottom vth_cap VBL
 }
-set left_end [riser_field $left_field left {VSS SHOUT VSS ZREF VSS VBL VSS}]
-set right_end [riser_field $right_field right {VSS SHOUT VSS VTH VSS VBL VSS}]
-puts "riser fields end at $left_end and $right_end"
-set overlap [expr {$left_end > $right_field - 0.5 || $right_end > $right_x - 0.5}]
+
+set ends [list \
+    [riser_field $loop_field loop {VSS ZREF VSS VBL VSS}] \
+    [riser_field $zc_field zc {VSS SHOUT VSS ZREF VSS}] \
+    [riser_field $right_field right {VSS SHOUT VSS VTH VSS VBL VSS}]]
+puts "riser fields end at $ends"
+set overlap [expr {[lindex $ends 0] > $zc_x - 0.5 || [lindex $ends 1] > $right_field - 0.5 \
+    || [lindex $ends 2] > $right_x - 0.5}]
 if {$overlap} {
     puts "riser fields overlap"
 }
