@@ -1,8 +1,6 @@
 # HERON core layout, drawn with the kit's device generators (magic -dnull -noconsole)
 
-set out [expr {[info exists env(CORE_GDS)] ? $env(CORE_GDS) : "build/gds/core.gds"}]
-set blocks [expr {[info exists env(CORE_BLOCKS)] ? $env(CORE_BLOCKS) : "zc arm latch vth"}]
-set top [expr {[info exists env(CORE_CELL)] ? $env(CORE_CELL) : "core"}]
+set out build/gds/core.gds
 
 # routing grid
 set track_pitch 0.8
@@ -301,10 +299,6 @@ proc ntap_ring {x1 y1 x2 y2} {
     ring_metal $x1 $y1 $x2 $y2
 }
 
-cellname create $top
-load $top
-box values 0 0 0 0
-
 # rows and channels are stacked bottom up from a cursor
 
 set cursor 0
@@ -418,6 +412,7 @@ proc wire {ch table} {
 }
 
 # arming comparator, SHOUT against VTH
+# Each entry is one drawn unit {w l nf}.
 
 set arm_sizes {
     MB    {5 2 1}
@@ -784,6 +779,7 @@ proc draw_loop {x0} {
 }
 
 # arming and hit latches with the HIT driver, on VDDD
+# Each gate is a pmos and an nmos of L 0.15, given by their widths.
 
 set latch_sizes {
     MA1 {2 0.5}  MA2 {2 0.5}  MA3 {2 0.5}  MA4 {2 0.5}
@@ -891,6 +887,10 @@ set ports {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS}
 # column, then the arming comparator, the latches and the VTH filter. Nets
 # that pass between columns meet in the bridge channel under all of them.
 
+cellname create core
+load core
+box values 0 0 0 0
+
 set loop_x 0.0
 set loop_field 44.0
 set zc_x 66.0
@@ -904,34 +904,26 @@ set renamed {IB IB_ZC}
 set cursor -12.0
 channel_here bridge {VSS SHOUT VSS VBL VSS ZREF VSS VDDA ARM ZCO IB p1_sense n1_sense}
 
-if {"zc" in $blocks} {
-    set column loop
-    set cursor 0
-    draw_loop $loop_x
-    set column zc
-    set cursor 0
-    draw_zc $zc_x
-}
+set column loop
+set cursor 0
+draw_loop $loop_x
+set column zc
+set cursor 0
+draw_zc $zc_x
+
 set column right
 set cursor 0
-if {"arm" in $blocks} {
-    set scope arm
-    set renamed {IB IB_ARM}
-    draw_arm $right_x
-}
-if {"latch" in $blocks} {
-    set scope latch
-    set renamed {}
-    draw_latch $right_x
-}
-if {"vth" in $blocks} {
-    set scope core
-    set renamed {}
-    channel_here vth_cap {VSS VTH VSS VBL VSS}
-    mim CVTH $right_x 30
-    cap_tap CVTH top vth_cap VTH
-    cap_tap CVTH bottom vth_cap VBL
-}
+set scope arm
+set renamed {IB IB_ARM}
+draw_arm $right_x
+set scope latch
+set renamed {}
+draw_latch $right_x
+set scope core
+channel_here vth_cap {VSS VTH VSS VBL VSS}
+mim CVTH $right_x 30
+cap_tap CVTH top vth_cap VTH
+cap_tap CVTH bottom vth_cap VBL
 
 set ends [list \
     [riser_field $loop_field loop {VSS ZREF VSS VBL VSS}] \
@@ -954,18 +946,17 @@ proc port {name} {
         lassign [split $key ,] ch net
         if {$net eq $name} {
             label_at $name metal3 [expr {[lindex [lsort -real $span($key)] 0] - 0.3}] $chan($key)
-            return
+            return 1
         }
     }
-    # a port that no device uses yet still gets a labelled pad
-    global pad_x
-    rect m3 $pad_x -1.0 [expr {$pad_x + 0.6}] -0.4
-    label_at $name metal3 [expr {$pad_x + 0.3}] -0.7
-    set pad_x [expr {$pad_x + 1.2}]
+    puts "port $name has no track"
+    return 0
 }
-set pad_x 0
-foreach name [expr {[info exists env(CORE_PORTS)] ? $env(CORE_PORTS) : $ports}] {
-    port $name
+set unlabelled 0
+foreach name $ports {
+    if {![port $name]} {
+        incr unlabelled
+    }
 }
 
 select top cell
@@ -983,7 +974,7 @@ puts "strap clashes: $clashes"
 if {$errors > 0} {
     puts [drc listall why]
 }
-if {$errors > 0 || $clashes > 0 || $overlap} {
+if {$errors > 0 || $clashes > 0 || $overlap || $unlabelled > 0} {
     file delete $out
     puts "layout rejected"
     exit 1
