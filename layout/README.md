@@ -10,13 +10,17 @@ The picture shows n-well, diffusion, poly, li1, met1 to met4 and the MIM layer (
 
 ## Floor plan
 
-The zero-crossing comparator fills the left column. From the bottom up it holds the bias
-mirror with the three tails, the input pair, the first-stage loads, the second-stage loads
-beside the Widlar degeneration, the row with the second-stage pair, the latch pair, the hold
-steering, the level stage, the buffer and the precharge switch, then its PMOS row and the
-ZREF capacitor. The right column holds the arming comparator (bias and second stage, input
-pair, loads, PMOS), the arming and hit latches and the VTH filter. Between the columns lie
-two riser fields, and the bridge channel under both joins the nets that the columns share.
+The core is about 194 by 190 um and has three columns of rows, each with a riser field on its
+right-hand side (the arming column has its field on the left).
+
+| Column | Rows, from the bottom up |
+|---|---|
+| reference loop | slow and fast tail bias, slow integrator pair and mirror, fast integrator with its mirror, the T switch and the precharge switch, the PMOS of the slow tail reference, the slow loads, the fast loads with the inverters, the ZREF capacitor (38.7 um) |
+| zero-crossing comparator | bias mirror and tails, input pair, loads of both stages beside the Widlar degeneration, second-stage pair with the latch pair, hold steering, level stage and buffer, then the PMOS row with the sense switches |
+| arming comparator and latches | bias and second stage, input pair, loads, PMOS, then the arming and hit latches and the VTH capacitor |
+
+The bridge channel under all three columns joins the nets that pass between them (SHOUT,
+VBL, ZREF, ARM, ZCO, IB_ZC, the sense nodes and the supplies).
 
 ## Routing
 
@@ -39,15 +43,16 @@ layer's spacing, which catches a routing slip before LVS does.
 | Devices | Arrangement |
 |---|---|
 | zero-crossing input pair | four units of four fingers (W 10 um), ABBA, a dummy at each end |
+| zero-crossing second-stage pair | one unit a side per finger, ABBA, a dummy at each end; the b2 units are 5.6 percent wider, as in the schematic |
 | arming input pair | ABBA with the neutralization devices in the middle, a dummy at each end |
-| first-stage loads (zero-crossing) | four segments a side in ABBA order, a dummy at each end |
-| arming loads, second-stage loads | two segments a side, ABBA, dummies at the ends |
-| latch pair | side by side in one row |
+| loads of both comparators | two segments a side, ABBA, a dummy at each end |
+| integrator pairs and mirrors of the loop | side by side, each output beside its diode |
+| zero-crossing latch pair | side by side in one row |
 
 Dummies have gate, source and drain on VSS, and dummy resistors both heads on VSS, so LVS
 drops them. Resistors are split into series segments of equal length, which LVS merges.
 Every size is one entry in the size table at the head of its block (`zc_sizes`,
-`arm_sizes`, `latch_sizes` and the segment lengths).
+`arm_sizes`, `loop_sizes`, `latch_sizes`, the segment lengths and the capacitor size).
 
 ## Checks
 
@@ -55,3 +60,20 @@ LVS compares the flattened layout with `cells/core.spice`, which includes the fi
 three blocks, so the core alone is a complete schematic. The planted fault
 `tests/faults/core_missing_via.patch` leaves out one via2 on the first-stage load of the
 zero-crossing comparator, and lvs fails with it.
+
+## Results
+
+From `signoff run signoff/core.toml -j 2` on the layout of this script, with the extracted
+netlist (`signoff extract signoff/core.toml core`).
+
+| Figure | Value |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
+| LVS | match |
+| Area | 36,872 um2 (194 by 190 um) |
+| Extracted wiring capacitance, all nets | 2.67 pF |
+| Wiring capacitance of SHOUT, VTH and ZREF | 75, 129 and 253 fF |
+| Wiring capacitance of p1 and n1 (zero-crossing first stage) | 82 and 78 fF |
+| Zero-crossing offset sigma (core_offset, 30 samples at tt, ZREF held on VBL) | 0.88 mV |
+
+The capacitances of VTH and ZREF include the fringe of their MIM plates.
