@@ -1,0 +1,983 @@
+# HERON core layout, drawn with the kit's device generators (magic -dnull -noconsole)
+
+set out build/gds/core.gds
+
+# routing grid
+set track_pitch 0.8
+set track_width 0.4
+set stub_width 0.28
+set riser_width 0.4
+
+proc um {v} {
+    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc cut {level x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+    box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] \
+        [um [expr {$x + $half}]] [um [expr {$y + $half}]]
+    sky130::via${level}_draw
+}
+
+# via1 on a source or drain column, its metal1 end caps along the column so
+# that neighbouring columns 0.44 um apart keep their spacing
+proc column_cut {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc label_at {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+}
+
+# devices
+
+array set dev {}
+array set made {}
+
+proc generate {type args} {
+    global made
+    set key [list $type {*}$args]
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$args]
+    }
+    return $made($key)
+}
+
+proc mos {name type x y w l nf} {
+    global dev
+    set cell [generate $type w $w l $l nf $nf guard 0]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    array set dev [list $name,x $x $name,y $y $name,w $w $name,l $l $name,nf $nf $name,kind mos]
+
+    # gate pads of short devices are under the metal1 minimum area
+    if {$l < 0.5} {
+        foreach xf [fingers $name] {
+            foreach side {1 -1} {
+                set yp [expr {$y + $side * ($w / 2.0 + 0.275)}]
+                rect m1 [expr {$xf - 0.18}] [expr {$yp - 0.13}] [expr {$xf + 0.18}] [expr {$yp + 0.13}]
+            }
+        }
+    }
+}
+
+# x of every source/drain column: even columns are d, odd are s
+proc columns {name which} {
+    global dev
+    set pitch [expr {$dev($name,l) + 0.29}]
+    set x0 [expr {$dev($name,x) - $dev($name,nf) * $pitch / 2.0}]
+    set xs {}
+    for {set k 0} {$k <= $dev($name,nf)} {incr k} {
+        if {($which eq "d" && $k % 2 == 0) || ($which eq "s" && $k % 2 == 1)} {
+            lappend xs [expr {$x0 + $k * $pitch}]
+        }
+    }
+    return $xs
+}
+
+proc fingers {name} {
+    global dev
+    set pitch [expr {$dev($name,l) + 0.29}]
+    set x0 [expr {$dev($name,x) - $dev($name,nf) * $pitch / 2.0}]
+    set xs {}
+    for {set k 0} {$k < $dev($name,nf)} {incr k} {
+        lappend xs [expr {$x0 + ($k + 0.5) * $pitch}]
+    }
+    return $xs
+}
+
+# Block nets are scoped by the block's name; nets between blocks keep theirs.
+set shared {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF VDDA VDDD VSS ARMT ZCO}
+set scope ""
+set renamed {}
+
+proc net_of {net} {
+    global shared scope renamed
+    if {$net in $shared} {
+        return $net
+    }
+    if {[dict exists $renamed $net]} {
+        return [dict get $renamed $net]
+    }
+    return ${scope}_$net
+}
+
+# channels of horizontal met3 tracks, listed bottom up
+
+array set chan {}
+array set span {}
+
+# A net named twice gets a shield track for each further name: it runs the
+# whole width of the channel and is joined only at its riser.
+proc channel {name y0 nets} {
+    global chan track_pitch column chan_column shields
+    set chan_column($name) $column
+    set i 0
+    foreach net $nets {
+        set net [net_of $net]
+        set y [expr {$y0 + $i * $track_pitch}]
+        if {[info exists chan($name,$net)]} {
+            lappend shields($name,$net) $y
+        } else {
+            set chan($name,$net) $y
+        }
+        incr i
+    }
+}
+
+proc track {ch net} {
+    global chan
+    if {![info exists chan($ch,$net)]} {
+        error "no track for $net in channel $ch"
+    }
+    return $chan($ch,$net)
+}
+
+proc reach {ch net x} {
+    global span
+    lappend span($ch,$net) $x
+}
+
+# every strap is kept, to find two nets that touch on one layer
+set straps {}
+
+proc record {layer net x1 y1 x2 y2} {
+    global straps
+    lappend straps [list $layer $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc strap {layer net x1 y1 x2 y2} {
+    record $layer $net $x1 $y1 $x2 $y2
+    rect $layer $x1 $y1 $x2 $y2
+}
+
+proc check_straps {} {
+    global straps
+    set space {m2 0.14 m3 0.3 m4 0.3}
+    set found 0
+    set n [llength $straps]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $straps $i] layer net ax1 ay1 ax2 ay2
+        set gap [dict get $space $layer]
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $straps $j] layer2 net2 bx1 by1 bx2 by2
+            if {$layer2 ne $layer || $net2 eq $net} continue
+            if {$bx1 < $ax2 + $gap && $ax1 < $bx2 + $gap && $by1 < $ay2 + $gap && $ay1 < $by2 + $gap} {
+                puts "strap clash on $layer: $net ($ax1 $ay1 $ax2 $ay2) and $net2 ($bx1 $by1 $bx2 $by2)"
+                incr found
+            }
+        }
+    }
+    return $found
+}
+
+# met2 stub from a via1 at (x, y) to the track
+proc stub {ch net x y {column 0}} {
+    global stub_width
+    set yt [track $ch $net]
+    if {$column} {
+        column_cut $x $y
+    } else {
+        cut 1 $x $y
+    }
+    set dir [expr {$yt > $y ? 1 : -1}]
+    rect m2 [expr {$x - $stub_width / 2}] [expr {$y - 0.13 * $dir}] [expr {$x + $stub_width / 2}] [expr {$yt + 0.13 * $dir}]
+    record m2 $net [expr {$x - $stub_width / 2}] [expr {$y - 0.18 * $dir}] [expr {$x + $stub_width / 2}] [expr {$yt + 0.18 * $dir}]
+    cut 2 $x $yt
+    reach $ch $net $x
+}
+
+# join a device terminal (d, s, g, or a resistor's t and b heads) to its net's track
+proc link {name term ch net} {
+    global dev
+    set net [net_of $net]
+    set yt [track $ch $net]
+    set up [expr {$yt > $dev($name,y)}]
+    if {$dev($name,kind) eq "res"} {
+        set head [expr {$dev($name,l) / 2.0 + 1.0}]
+        set y [expr {$term eq "t" ? $dev($name,y) + $head : $dev($name,y) - $head}]
+        stub $ch $net $dev($name,x) $y
+        return
+    }
+    set hw [expr {$dev($name,w) / 2.0}]
+    if {$term eq "g"} {
+        set yp [expr {$dev($name,y) + ($up ? 1 : -1) * ($hw + 0.275)}]
+        set xs [fingers $name]
+        if {[llength $xs] > 1} {
+            set pad [expr {max(0.145, ($dev($name,l) - 0.16) / 2.0 + 0.08)}]
+            rect m1 [expr {[lindex $xs 0] - $pad}] [expr {$yp - 0.115}] \
+                [expr {[lindex $xs end] + $pad}] [expr {$yp + 0.115}]
+        }
+        set xm [lindex $xs [expr {[llength $xs] / 2}]]
+        stub $ch $net $xm $yp
+        return
+    }
+    set y [expr {$dev($name,y) + ($up ? 1 : -1) * ($hw - 0.18)}]
+    foreach x [columns $name $term] {
+        stub $ch $net $x $y 1
+    }
+}
+
+# met4 riser joining one net's tracks in several channels
+proc riser {net x chans} {
+    global riser_width shields
+    set ys {}
+    foreach ch $chans {
+        set y [track $ch $net]
+        lappend ys $y
+        cut 3 $x $y
+        reach $ch $net $x
+        if {[info exists shields($ch,$net)]} {
+            foreach y $shields($ch,$net) {
+                lappend ys $y
+                cut 3 $x $y
+            }
+        }
+    }
+    set ys [lsort -real $ys]
+    strap m4 $net [expr {$x - $riser_width / 2}] [expr {[lindex $ys 0] - 0.2}] \
+        [expr {$x + $riser_width / 2}] [expr {[lindex $ys end] + 0.2}]
+}
+
+proc draw_tracks {} {
+    global span chan track_width shields
+    foreach key [array names span] {
+        set xs [lsort -real $span($key)]
+        set y $chan($key)
+        strap m3 [lindex [split $key ,] 1] [expr {[lindex $xs 0] - 0.35}] [expr {$y - $track_width / 2}] \
+            [expr {[lindex $xs end] + 0.35}] [expr {$y + $track_width / 2}]
+    }
+    foreach key [array names shields] {
+        lassign [split $key ,] ch net
+        set xs {}
+        foreach other [array names span $ch,*] {
+            lappend xs {*}$span($other)
+        }
+        set xs [lsort -real $xs]
+        foreach y $shields($key) {
+            strap m3 $net [expr {[lindex $xs 0] - 0.35}] [expr {$y - $track_width / 2}] \
+                [expr {[lindex $xs end] + 0.35}] [expr {$y + $track_width / 2}]
+        }
+    }
+}
+
+# guard rings, given by the centre line of their contacts
+
+proc ring_metal {x1 y1 x2 y2} {
+    foreach {ax ay bx by} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        if {$ay == $by} {
+            rect mcon [expr {$ax + 0.3}] [expr {$ay - 0.085}] [expr {$bx - 0.3}] [expr {$ay + 0.085}]
+            rect m1 [expr {$ax - 0.145}] [expr {$ay - 0.115}] [expr {$bx + 0.145}] [expr {$ay + 0.115}]
+        } else {
+            rect mcon [expr {$ax - 0.085}] [expr {$ay + 0.3}] [expr {$ax + 0.085}] [expr {$by - 0.3}]
+            rect m1 [expr {$ax - 0.115}] [expr {$ay - 0.145}] [expr {$ax + 0.115}] [expr {$by + 0.145}]
+        }
+    }
+}
+
+proc ptap_ring {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    sky130::subconn_guard_draw
+    ring_metal $x1 $y1 $x2 $y2
+}
+
+proc ntap_ring {x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    sky130::nwell_draw
+    rect nwell $x1 $y1 $x2 $y2
+    ring_metal $x1 $y1 $x2 $y2
+}
+
+# rows and channels are stacked bottom up from a cursor
+
+set cursor 0
+
+proc channel_here {name nets} {
+    global cursor track_pitch
+    channel $name [expr {$cursor + 0.5}] $nets
+    set cursor [expr {$cursor + 1.0 + ([llength $nets] - 1) * $track_pitch}]
+}
+
+# transistors left to right in a guard ring; a pmos row gets its n-well
+proc mos_row {x0 specs {gap 0.8}} {
+    global cursor
+    set h 0
+    foreach spec $specs {
+        set h [expr {max($h, [lindex $spec 2])}]
+    }
+    set half [expr {$h / 2.0 + 0.5}]
+    set ring_lo [expr {$cursor + 0.3}]
+    set y [expr {$ring_lo + 0.7 + $half}]
+    set x [expr {$x0 + 1.0}]
+    foreach spec $specs {
+        lassign $spec name type w l nf
+        set width [expr {$nf * ($l + 0.29) + 0.29}]
+        mos $name $type [expr {$x + $width / 2.0}] $y $w $l $nf
+        set x [expr {$x + $width + $gap}]
+    }
+    set x1 [expr {$x - $gap + 1.0}]
+    set ring_hi [expr {$y + $half + 0.7}]
+    if {[string match pfet* [lindex $specs 0 1]]} {
+        ntap_ring $x0 $ring_lo $x1 $ring_hi
+    } else {
+        ptap_ring $x0 $ring_lo $x1 $ring_hi
+    }
+    set cursor [expr {$ring_hi + 0.3}]
+    return [list $x0 $ring_lo $x1 $ring_hi]
+}
+
+# ring joined to its supply track in the channel below
+proc tie_ring {ring ch net} {
+    lassign $ring x0 y0
+    stub $ch [net_of $net] [expr {$x0 + 0.5}] $y0
+}
+
+# res_high_po segments side by side, drawn as one array by the generator
+proc res_row {x0 width l names} {
+    global cursor dev
+    set n [llength $names]
+    set pitch [expr {$width + 0.48}]
+    set y [expr {$cursor + 0.5 + $l / 2.0 + 2.3}]
+    set xc [expr {$x0 + 1.0 + $n * $pitch / 2.0}]
+    set type [dict get {0.35 res_high_po_0p35 0.69 res_high_po_0p69 1.41 res_high_po_1p41} $width]
+    set cell [generate $type w $width l $l nx $n guard 0]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $xc] [um $y]
+    set i 0
+    foreach name $names {
+        set x [expr {$xc + ($i - ($n - 1) / 2.0) * $pitch}]
+        array set dev [list $name,x $x $name,y $y $name,w $width $name,l $l $name,kind res]
+        incr i
+    }
+    set cursor [expr {$y + $l / 2.0 + 2.3 + 0.5}]
+}
+
+# res_high_po arrays side by side in one band, each given as {x0 width length names}
+proc res_band {arrays} {
+    global cursor
+    set base $cursor
+    set top $cursor
+    foreach array $arrays {
+        set cursor $base
+        res_row {*}$array
+        set top [expr {max($top, $cursor)}]
+    }
+    set cursor $top
+}
+
+# cap_mim_m3_1 above the cursor; both plates are reached on met4 from a channel
+# below, the top plate at its centre and the bottom plate at its right-hand strip
+proc mim {name x0 size} {
+    global cursor dev
+    set y [expr {$cursor + 1.6 + $size / 2.0 + 0.2}]
+    set x [expr {$x0 + 1.0 + $size / 2.0}]
+    set cell [generate cap_mim_m3_1 w $size l $size]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    identify $name
+    array set dev [list $name,x $x $name,y $y $name,size $size $name,kind mim]
+    set cursor [expr {$y + $size / 2.0 + 0.5}]
+}
+
+proc cap_tap {name plate ch net} {
+    global dev riser_width
+    set net [net_of $net]
+    set half [expr {$dev($name,size) / 2.0}]
+    set x [expr {$plate eq "top" ? $dev($name,x) : $dev($name,x) + $half + 0.67}]
+    set yt [track $ch $net]
+    cut 3 $x $yt
+    reach $ch $net $x
+    strap m4 $net [expr {$x - $riser_width / 2}] [expr {$yt - 0.2}] \
+        [expr {$x + $riser_width / 2}] [expr {$dev($name,y) - $half + 1.0}]
+}
+
+# terminal table: device, then pairs of terminal and net, all into one channel
+proc wire {ch table} {
+    foreach {name pins} $table {
+        foreach {term net} $pins {
+            link $name $term $ch $net
+        }
+    }
+}
+
+# arming comparator, SHOUT against VTH
+# Each entry is one drawn unit {w l nf}.
+
+set arm_sizes {
+    MB    {5 2 1}
+    MT1   {7.5 2 4}
+    MT2   {5 2 2}
+    M1    {10 1 2}
+    M2    {4 1 1}
+    M5    {2 1 1}
+    M3    {4 0.5 1}
+    M4    {4 0.5 2}
+    MI1N  {0.5 0.15 1}
+    MI2N  {1 0.15 1}
+    MI1P  {1 0.15 1}
+    MI2P  {2 0.15 1}
+}
+set arm_res_length 16.5
+
+proc arm_spec {name size type} {
+    global arm_sizes
+    return [list $name $type {*}[dict get $arm_sizes $size]]
+}
+
+proc draw_arm {x0} {
+    global arm_res_length
+    set n nfet_01v8
+    set lvt nfet_01v8_lvt
+    set p pfet_01v8
+
+    channel_here arm_bias_sd {VSS IB tail1 tail2 pp pn nmir cmp armb ARMT}
+    set ring [mos_row $x0 [list \
+        [arm_spec armMB MB $n] [arm_spec armMT1 MT1 $n] [arm_spec armMT2 MT2 $n] \
+        [arm_spec armM2P M2 $n] [arm_spec armM2N M2 $n] [arm_spec armM5A M5 $n] \
+        [arm_spec armM5B M5 $n] [arm_spec armMI1N MI1N $n] [arm_spec armMI2N MI2N $n]]]
+    tie_ring $ring arm_bias_sd VSS
+    channel_here arm_bias_g {VSS p1 n1 VSS IB nmir cmp armb}
+    wire arm_bias_sd {
+        armMB {d IB s VSS} armMT1 {d tail1 s VSS} armMT2 {d tail2 s VSS}
+        armM2P {d pp s tail2} armM2N {d pn s tail2} armM5A {d nmir s VSS}
+        armM5B {d cmp s VSS} armMI1N {d armb s VSS} armMI2N {d ARMT s VSS}
+    }
+    wire arm_bias_g {
+        armMB {g IB} armMT1 {g IB} armMT2 {g IB} armM2P {g n1} armM2N {g p1}
+        armM5A {g nmir} armM5B {g nmir} armMI1N {g cmp} armMI2N {g armb}
+    }
+
+    # input pair: ABBA with the neutralization devices in the middle
+    channel_here arm_pair_sd {VSS tail1 VSS p1 n1 VSS}
+    set ring [mos_row $x0 [list \
+        [arm_spec armD1 M1 $lvt] [arm_spec armM1P1 M1 $lvt] [arm_spec armM1N1 M1 $lvt] \
+        [arm_spec armMCN M1 $lvt] [arm_spec armMCP M1 $lvt] \
+        [arm_spec armM1N2 M1 $lvt] [arm_spec armM1P2 M1 $lvt] [arm_spec armD2 M1 $lvt]]]
+    tie_ring $ring arm_pair_sd VSS
+    channel_here arm_pair_g {VSS SHOUT VSS VTH VSS}
+    wire arm_pair_sd {
+        armD1 {d VSS s VSS} armD2 {d VSS s VSS}
+        armM1P1 {d p1 s tail1} armM1P2 {d p1 s tail1} armM1N1 {d n1 s tail1} armM1N2 {d n1 s tail1}
+        armMCP {d n1 s n1} armMCN {d p1 s p1}
+    }
+    wire arm_pair_g {
+        armD1 {g VSS} armD2 {g VSS} armM1P1 {g SHOUT} armM1P2 {g SHOUT} armMCP {g SHOUT}
+        armM1N1 {g VTH} armM1N2 {g VTH} armMCN {g VTH}
+    }
+
+    # loads, two segments a side, interdigitated
+    channel_here arm_load_b {VSS n1 VDDA p1 VSS}
+    res_row $x0 0.35 $arm_res_length {armRD1 armR1P1 armR1N1 armR1N2 armR1P2 armRD2}
+    channel_here arm_load_t {VSS p_mid n_mid}
+    wire arm_load_b {
+        armRD1 {b VSS} armRD2 {b VSS} armR1P1 {b VDDA} armR1N1 {b VDDA} armR1P2 {b p1} armR1N2 {b n1}
+    }
+    wire arm_load_t {
+        armRD1 {t VSS} armRD2 {t VSS} armR1P1 {t p_mid} armR1P2 {t p_mid} armR1N1 {t n_mid} armR1N2 {t n_mid}
+    }
+
+    # second stage mirrors and the output inverters, in one n-well
+    channel_here arm_pmos_sd {VDDA pp pn cmp nmir armb ARMT}
+    set ring [mos_row $x0 [list \
+        [arm_spec armM3P M3 $p] [arm_spec armM3N M3 $p] [arm_spec armM4P M4 $p] \
+        [arm_spec armM4N M4 $p] [arm_spec armMI1P MI1P $p] [arm_spec armMI2P MI2P $p]]]
+    tie_ring $ring arm_pmos_sd VDDA
+    channel_here arm_pmos_g {pp pn cmp armb}
+    wire arm_pmos_sd {
+        armM3P {d pp s VDDA} armM3N {d pn s VDDA} armM4P {d cmp s VDDA} armM4N {d nmir s VDDA}
+        armMI1P {d armb s VDDA} armMI2P {d ARMT s VDDA}
+    }
+    wire arm_pmos_g {
+        armM3P {g pp} armM3N {g pn} armM4P {g pp} armM4N {g pn} armMI1P {g cmp} armMI2P {g armb}
+    }
+}
+
+# zero-crossing comparator, SHOUT against the held reference ZREF
+# Each entry is one drawn unit {w l nf}; pairs drawn as ABBA have two units a side.
+
+set zc_sizes {
+    MB    {10 2 1}
+    MT1   {20 2 3}
+    MT2   {20 2 4}
+    MT3   {20 2 4}
+    MT4   {20 2 1}
+    M1    {10 1 4}
+    M2A   {8 0.5 1}
+    M2B   {8.45 0.5 1}
+    M3    {3 0.15 1}
+    MS    {3 0.15 1}
+    M4    {2 0.35 1}
+    M7    {2 0.5 1}
+    MEN   {0.5 0.15 1}
+    MI1N  {0.5 0.15 1}
+    MI2N  {1 0.15 1}
+    MENP  {1 0.15 1}
+    M5    {4 0.35 2}
+    MI1P  {1 0.15 1}
+    MI2P  {2 0.15 1}
+    MSW   {0.42 0.15 1}
+}
+set zc_load1_length 15.3
+set zc_load2_length 12.715
+set zc_degen_length 13.085
+
+# the reference loop: slow and fast integrators, their bias, switches and precharge
+set loop_sizes {
+    MRN   {1 10 1}
+    MFT   {2 10 1}
+    MRD   {3.5 8 1}
+    MST   {1 8 1}
+    MSI   {2 8 1}
+    MSM   {4 6 1}
+    MSC   {2 2 1}
+    MFI   {8 2 1}
+    MFM   {8 1 1}
+    MFS1  {0.84 0.15 1}
+    MFSX  {0.42 0.15 1}
+    MFS2  {1 0.15 1}
+    MFS3  {0.42 0.15 1}
+    MFIN  {0.5 0.15 1}
+    MPIN  {0.5 0.15 1}
+    MPRN  {1 0.15 1}
+    MRP   {10 4 1}
+    MRS   {1 4 1}
+    MSL   {20 8 1}
+    MSO   {4 8 1}
+    MFL   {4 2 2}
+    MFO   {4 2 1}
+    MPRP  {1 0.15 1}
+    MPIP  {1 0.15 1}
+    MFIP  {1 0.15 1}
+}
+set zref_cap_size 38.7
+
+proc zc_spec {name size type} {
+    global zc_sizes
+    return [list $name $type {*}[dict get $zc_sizes $size]]
+}
+
+proc loop_spec {name size type} {
+    global loop_sizes
+    return [list $name $type {*}[dict get $loop_sizes $size]]
+}
+
+proc draw_zc {x0} {
+    global zc_load1_length zc_load2_length zc_degen_length
+    set n nfet_01v8
+    set lvt nfet_01v8_lvt
+    set p pfet_01v8
+
+    # bias mirror and the three tails
+    channel_here zc_bias_sd {VSS IB tail1 steer tail3 degen tail4}
+    set ring [mos_row $x0 [list \
+        [zc_spec zcMB MB $n] [zc_spec zcMT1 MT1 $n] [zc_spec zcMT2 MT2 $n] \
+        [zc_spec zcMT3 MT3 $n] [zc_spec zcMT4 MT4 $n]]]
+    tie_ring $ring zc_bias_sd VSS
+    channel_here zc_bias_g {IB}
+    wire zc_bias_sd {
+        zcMB {d IB s VSS} zcMT1 {d tail1 s VSS} zcMT2 {d steer s VSS}
+        zcMT3 {d tail3 s degen} zcMT4 {d tail4 s VSS}
+    }
+    wire zc_bias_g {zcMB {g IB} zcMT1 {g IB} zcMT2 {g IB} zcMT3 {g IB} zcMT4 {g IB}}
+
+    # first-stage pair, ABBA with dummies
+    channel_here zc_pair_sd {VSS tail1 VSS p1 n1 VSS}
+    set ring [mos_row $x0 [list \
+        [zc_spec zcD1 M1 $lvt] [zc_spec zcM1P1 M1 $lvt] [zc_spec zcM1N1 M1 $lvt] \
+        [zc_spec zcM1N2 M1 $lvt] [zc_spec zcM1P2 M1 $lvt] [zc_spec zcD2 M1 $lvt]]]
+    tie_ring $ring zc_pair_sd VSS
+    channel_here zc_pair_g {VSS SHOUT VSS ZREF VSS}
+    wire zc_pair_sd {
+        zcD1 {d VSS s VSS} zcD2 {d VSS s VSS}
+        zcM1P1 {d p1 s tail1} zcM1P2 {d p1 s tail1} zcM1N1 {d n1 s tail1} zcM1N2 {d n1 s tail1}
+    }
+    wire zc_pair_g {
+        zcD1 {g VSS} zcD2 {g VSS} zcM1P1 {g SHOUT} zcM1P2 {g SHOUT} zcM1N1 {g ZREF} zcM1N2 {g ZREF}
+    }
+
+    # loads of both stages, ABBA, beside the Widlar degeneration
+    channel_here zc_load_b {VSS n1 VDDA p1 VSS a2 b2 degen}
+    res_band [list \
+        [list $x0 0.69 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcRD2}] \
+        [list [expr {$x0 + 10.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
+        [list [expr {$x0 + 20.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
+    channel_here zc_load_t {VSS p_mid n_mid a_mid b_mid degen_mid}
+    wire zc_load_b {
+        zcRD1 {b VSS} zcRD2 {b VSS} zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
+        zcR1P1 {b VDDA} zcR1P2 {b p1} zcR1N1 {b VDDA} zcR1N2 {b n1}
+        zcR2A1 {b VDDA} zcR2A2 {b a2} zcR2B1 {b VDDA} zcR2B2 {b b2}
+        zcRG1 {b degen} zcRG2 {b VSS}
+    }
+    wire zc_load_t {
+        zcRD1 {t VSS} zcRD2 {t VSS} zcRD3 {t VSS} zcRD4 {t VSS} zcRD5 {t VSS} zcRD6 {t VSS}
+        zcR1P1 {t p_mid} zcR1P2 {t p_mid} zcR1N1 {t n_mid} zcR1N2 {t n_mid}
+        zcR2A1 {t a_mid} zcR2A2 {t a_mid} zcR2B1 {t b_mid} zcR2B2 {t b_mid}
+        zcRG1 {t degen_mid} zcRG2 {t degen_mid}
+    }
+
+    # second-stage pair (ABBA), latch pair, hold steering, level stage and buffer
+    channel_here zc_logic_sd {VSS tail2 a2 b2 tail3 steer pa pb tail4 nmir cmp enb enbuf zcb ZCO}
+    set ring [mos_row $x0 [list \
+        [zc_spec zcD3 M2A $lvt] [zc_spec zcM2A1 M2A $lvt] [zc_spec zcM2B1 M2B $lvt] \
+        [zc_spec zcM2B2 M2B $lvt] [zc_spec zcM2A2 M2A $lvt] [zc_spec zcD4 M2A $lvt] \
+        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] \
+        [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n] [zc_spec zcM4A M4 $n] [zc_spec zcM4B M4 $n] \
+        [zc_spec zcM7A M7 $n] [zc_spec zcM7B M7 $n] [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] \
+        [zc_spec zcMI1N MI1N $n] [zc_spec zcMI2N MI2N $n]]]
+    tie_ring $ring zc_logic_sd VSS
+    channel_here zc_logic_g {VSS p1 n1 VSS b2 a2 enbuf enb nmir ARM cmp zcb}
+    wire zc_logic_sd {
+        zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
+        zcM2A1 {d a2 s tail2} zcM2A2 {d a2 s tail2} zcM2B1 {d b2 s tail2} zcM2B2 {d b2 s tail2}
+        zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
+        zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcM4A {d pa s tail4} zcM4B {d pb s tail4}
+        zcM7A {d nmir s VSS} zcM7B {d cmp s VSS} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
+        zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
+    }
+    wire zc_logic_g {
+        zcD3 {g VSS} zcD4 {g VSS}
+        zcM2A1 {g n1} zcM2A2 {g n1} zcM2B1 {g p1} zcM2B2 {g p1} zcM3A {g b2} zcM3B {g a2}
+        zcMS1 {g enbuf} zcMS2 {g enb}
+        zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMENN {g ARM} zcMEBN {g enb}
+        zcMI1N {g cmp} zcMI2N {g zcb}
+    }
+
+    # mirrors, enable inverters, buffer and the loop's sense switches
+    channel_here zc_pmos_sd {VDDA enb enbuf pa pb cmp nmir zcb ZCO VSS p1 n1 VSS p1_sense n1_sense}
+    set ring [mos_row $x0 [list \
+        [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p] [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] \
+        [zc_spec zcM6A M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p] \
+        [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
+    tie_ring $ring zc_pmos_sd VDDA
+    channel_here zc_pmos_g {ARM enb pa pb cmp zcb enbuf}
+    wire zc_pmos_sd {
+        zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d pa s VDDA} zcM5B {d pb s VDDA}
+        zcM6A {d cmp s VDDA} zcM6B {d nmir s VDDA} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
+        zcMSWP {d p1_sense s p1} zcMSWN {d n1_sense s n1}
+    }
+    wire zc_pmos_g {
+        zcMENP {g ARM} zcMEBP {g enb} zcM5A {g pa} zcM5B {g pb} zcM6A {g pa} zcM6B {g pb}
+        zcMI1P {g cmp} zcMI2P {g zcb} zcMSWP {g enbuf} zcMSWN {g enbuf}
+    }
+}
+
+proc draw_loop {x0} {
+    global zref_cap_size
+    set n nfet_01v8
+    set lvt nfet_01v8_lvt
+    set p pfet_01v8
+
+    # bias of the slow tail, and the fast tail
+    channel_here loop_n1_sd {VSS slow_ref fast_tail slow_bias slow_tail}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMRN MRN $n] [loop_spec lpMFT MFT $n] [loop_spec lpMRD MRD $n] [loop_spec lpMST MST $n]]]
+    tie_ring $ring loop_n1_sd VSS
+    channel_here loop_n1_g {IB slow_bias}
+    wire loop_n1_sd {
+        lpMRN {d slow_ref s VSS} lpMFT {d fast_tail s VSS} lpMRD {d slow_bias s VSS} lpMST {d slow_tail s VSS}
+    }
+    wire loop_n1_g {lpMRN {g IB} lpMFT {g IB} lpMRD {g slow_bias} lpMST {g slow_bias}}
+
+    # slow integrator pair and its cascoded mirror
+    channel_here loop_n2_sd {VSS ZREF VSS slow_tail slow_up slow_down slow_mirror slow_drain slow_cascode}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMSU MSI $n] [loop_spec lpMSD MSI $n] [loop_spec lpMSMD MSM $n] [loop_spec lpMSMO MSM $n] \
+        [loop_spec lpMSMC MSC $n] [loop_spec lpMSMK MSC $n]]]
+    tie_ring $ring loop_n2_sd VSS
+    channel_here loop_n2_g {VSS n1_sense VSS p1_sense VSS slow_mirror slow_cascode}
+    wire loop_n2_sd {
+        lpMSU {d slow_up s slow_tail} lpMSD {d slow_down s slow_tail}
+        lpMSMD {d slow_mirror s VSS} lpMSMO {d slow_drain s VSS}
+        lpMSMC {d slow_cascode s slow_mirror} lpMSMK {d ZREF s slow_drain}
+    }
+    wire loop_n2_g {
+        lpMSU {g n1_sense} lpMSD {g p1_sense} lpMSMD {g slow_mirror} lpMSMO {g slow_mirror}
+        lpMSMC {g slow_cascode} lpMSMK {g slow_cascode}
+    }
+
+    # fast integrator, its mirror, the output T switch and the precharge switch
+    channel_here loop_n3_sd {VSS ZREF VSS VBL VSS fast_tail fast_up fast_down fast_mirror fast_drain fast_cascode fast_out fast_middle fast_b pre_b}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMFU MFI $n] [loop_spec lpMFD MFI $n] [loop_spec lpMFMD MFM $n] [loop_spec lpMFMO MFM $n] \
+        [loop_spec lpMFMC MFM $n] [loop_spec lpMFMK MFM $n] [loop_spec lpMFS1 MFS1 $lvt] \
+        [loop_spec lpMFSX MFSX $lvt] [loop_spec lpMFS2 MFS2 $lvt] [loop_spec lpMFS3 MFS3 $n] \
+        [loop_spec lpMFIN MFIN $n] [loop_spec lpMPIN MPIN $n] [loop_spec lpMPRN MPRN $n]]]
+    tie_ring $ring loop_n3_sd VSS
+    channel_here loop_n3_g {VSS n1_sense VSS p1_sense VSS fast_mirror fast_cascode ZFAST fast_b ZPRE}
+    wire loop_n3_sd {
+        lpMFU {d fast_up s fast_tail} lpMFD {d fast_down s fast_tail}
+        lpMFMD {d fast_mirror s VSS} lpMFMO {d fast_drain s VSS}
+        lpMFMC {d fast_cascode s fast_mirror} lpMFMK {d fast_out s fast_drain}
+        lpMFS1 {d ZREF s fast_middle} lpMFSX {d ZREF s ZREF} lpMFS2 {d fast_middle s fast_out}
+        lpMFS3 {d fast_middle s VBL} lpMFIN {d fast_b s VSS} lpMPIN {d pre_b s VSS} lpMPRN {d ZREF s VBL}
+    }
+    wire loop_n3_g {
+        lpMFU {g n1_sense} lpMFD {g p1_sense} lpMFMD {g fast_mirror} lpMFMO {g fast_mirror}
+        lpMFMC {g fast_cascode} lpMFMK {g fast_cascode} lpMFS1 {g ZFAST} lpMFSX {g fast_b}
+        lpMFS2 {g ZFAST} lpMFS3 {g fast_b} lpMFIN {g ZFAST} lpMPIN {g ZPRE} lpMPRN {g ZPRE}
+    }
+
+    # slow tail reference: one wide device against five narrow ones in series
+    channel_here loop_p1_sd {VDDA slow_ref slow_s1 slow_s2 slow_s3 slow_s4 slow_bias}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMRP MRP $p] [loop_spec lpMRS1 MRS $p] [loop_spec lpMRS2 MRS $p] \
+        [loop_spec lpMRS3 MRS $p] [loop_spec lpMRS4 MRS $p] [loop_spec lpMRS5 MRS $p]]]
+    tie_ring $ring loop_p1_sd VDDA
+    channel_here loop_p1_g {slow_ref}
+    wire loop_p1_sd {
+        lpMRP {d slow_ref s VDDA} lpMRS1 {d slow_s1 s VDDA} lpMRS2 {d slow_s2 s slow_s1}
+        lpMRS3 {d slow_s3 s slow_s2} lpMRS4 {d slow_s4 s slow_s3} lpMRS5 {d slow_bias s slow_s4}
+    }
+    wire loop_p1_g {
+        lpMRP {g slow_ref} lpMRS1 {g slow_ref} lpMRS2 {g slow_ref} lpMRS3 {g slow_ref}
+        lpMRS4 {g slow_ref} lpMRS5 {g slow_ref}
+    }
+
+    # slow integrator loads and outputs, each output beside its diode
+    channel_here loop_p2_sd {VDDA slow_up slow_down slow_cascode VSS ZREF VSS}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMSUO MSO $p] [loop_spec lpMSUL MSL $p] [loop_spec lpMSDL MSL $p] [loop_spec lpMSDO MSO $p]]]
+    tie_ring $ring loop_p2_sd VDDA
+    channel_here loop_p2_g {slow_up slow_down}
+    wire loop_p2_sd {
+        lpMSUO {d ZREF s VDDA} lpMSUL {d slow_up s VDDA} lpMSDL {d slow_down s VDDA} lpMSDO {d slow_cascode s VDDA}
+    }
+    wire loop_p2_g {lpMSUO {g slow_up} lpMSUL {g slow_up} lpMSDL {g slow_down} lpMSDO {g slow_down}}
+
+    # fast integrator loads and outputs, precharge pmos and the two inverters
+    channel_here loop_p3_sd {VDDA fast_up fast_down fast_out fast_cascode pre_b fast_b VSS ZREF VSS VBL VSS}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMFUO MFO $p] [loop_spec lpMFUL MFL $p] [loop_spec lpMFDL MFL $p] [loop_spec lpMFDO MFO $p] \
+        [loop_spec lpMPRP MPRP $p] [loop_spec lpMPIP MPIP $p] [loop_spec lpMFIP MFIP $p]]]
+    tie_ring $ring loop_p3_sd VDDA
+    channel_here loop_p3_g {fast_up fast_down pre_b ZPRE ZFAST}
+    wire loop_p3_sd {
+        lpMFUO {d fast_out s VDDA} lpMFUL {d fast_up s VDDA} lpMFDL {d fast_down s VDDA}
+        lpMFDO {d fast_cascode s VDDA} lpMPRP {d ZREF s VBL} lpMPIP {d pre_b s VDDA} lpMFIP {d fast_b s VDDA}
+    }
+    wire loop_p3_g {
+        lpMFUO {g fast_up} lpMFUL {g fast_up} lpMFDL {g fast_down} lpMFDO {g fast_down}
+        lpMPRP {g pre_b} lpMPIP {g ZPRE} lpMFIP {g ZFAST}
+    }
+
+    # reference hold capacitor
+    channel_here zref_cap {VSS ZREF VSS}
+    mim CZ $x0 $zref_cap_size
+    cap_tap CZ top zref_cap ZREF
+    cap_tap CZ bottom zref_cap VSS
+}
+
+# arming and hit latches with the HIT driver, on VDDD
+# Each gate is a pmos and an nmos of L 0.15, given by their widths.
+
+set latch_sizes {
+    MA1 {2 0.5}  MA2 {2 0.5}  MA3 {2 0.5}  MA4 {2 0.5}
+    MH1 {2 1}    MH2 {2 1}    MH3 {2 0.5}  MH4 {2 0.5}  MH5 {2 0.5}
+    MB1 {1 0.5}  MB2 {2 1}    MD1 {1.5 0.75}  MD2 {6 3}
+}
+
+# each device: gate, pmos drain and source, nmos drain and source
+set latch_nets {
+    MA1 {ARMT  arm_x VDDD   arm_n VSS}
+    MA2 {arm_q arm_n arm_x  arm_n VSS}
+    MA3 {CLR   arm_y VDDD   arm_q VSS}
+    MA4 {arm_n arm_q arm_y  arm_q VSS}
+    MH1 {ZCO   hit_z VDDD   hit_n hit_w}
+    MH2 {arm_q hit_z VDDD   hit_w VSS}
+    MH3 {hit_q hit_n hit_z  hit_n VSS}
+    MH4 {CLR   hit_y VDDD   hit_q VSS}
+    MH5 {hit_n hit_q hit_y  hit_q VSS}
+    MB1 {arm_q arm_b VDDD   arm_b VSS}
+    MB2 {arm_b ARM VDDD     ARM VSS}
+    MD1 {hit_q hit_b VDDD   hit_b VSS}
+    MD2 {hit_b HIT VDDD     HIT VSS}
+}
+
+# The nmos row sits half a pitch right of the pmos row, so that the stubs of
+# both rows can share the middle channel.
+proc draw_latch {x0} {
+    global latch_sizes latch_nets track_pitch cursor
+
+    set bottom {VSS arm_n arm_q hit_n hit_w hit_q arm_b ARM hit_b HIT}
+    set middle {VDDD arm_x arm_n arm_y arm_q hit_z hit_n hit_y hit_q arm_b ARM hit_b HIT ARMT CLR ZCO}
+    set top {ARMT arm_q CLR arm_n ZCO hit_q hit_n arm_b hit_b}
+
+    channel_here latch_bottom $bottom
+    set ring_n1 [expr {$cursor + 0.3}]
+    set yn [expr {$ring_n1 + 2.9}]
+    set ring_n2 [expr {$yn + 2.9}]
+    set cursor [expr {$ring_n2 + 0.3}]
+    channel_here latch_middle $middle
+    set ring_p1 [expr {$cursor + 0.3}]
+    set yp [expr {$ring_p1 + 4.4}]
+    set ring_p2 [expr {$yp + 4.4}]
+    set cursor [expr {$ring_p2 + 0.3}]
+    channel_here latch_top $top
+
+    set x [expr {$x0 + 1.6}]
+    foreach {name size} $latch_sizes {
+        lassign $size wp wn
+        lassign [dict get $latch_nets $name] gate pd ps nd ns
+        mos latch${name}P pfet_01v8 $x $yp $wp 0.15 1
+        mos latch${name}N nfet_01v8 [expr {$x + 0.7}] $yn $wn 0.15 1
+        link latch${name}P g latch_top $gate
+        link latch${name}P d latch_middle $pd
+        link latch${name}P s latch_middle $ps
+        link latch${name}N g latch_middle $gate
+        link latch${name}N d latch_bottom $nd
+        link latch${name}N s latch_bottom $ns
+        set x [expr {$x + 1.4}]
+    }
+    set x1 [expr {$x + 0.5}]
+
+    ptap_ring $x0 $ring_n1 $x1 $ring_n2
+    ntap_ring $x0 $ring_p1 $x1 $ring_p2
+    tie_ring [list $x0 $ring_n1] latch_bottom VSS
+    tie_ring [list $x0 $ring_p1] latch_middle VDDD
+}
+
+# Every net with tracks in more than one channel gets one met4 riser in the
+# field. The shielded nets come first, each between VSS risers.
+proc riser_field {x0 columns order} {
+    global span chan chan_column
+    set where {}
+    foreach key [array names chan] {
+        lassign [split $key ,] ch net
+        if {$chan_column($ch) in $columns} {
+            dict lappend where $net $ch
+        }
+    }
+    foreach key [array names chan] {
+        lassign [split $key ,] ch net
+        if {$chan_column($ch) eq "bridge" && [dict exists $where $net]} {
+            dict lappend where $net $ch
+        }
+    }
+    set nets $order
+    foreach net [lsort [dict keys $where]] {
+        if {$net ni $nets && [llength [dict get $where $net]] > 1} {
+            lappend nets $net
+        }
+    }
+    set x $x0
+    foreach net $nets {
+        if {[dict exists $where $net]} {
+            riser $net $x [dict get $where $net]
+            set x [expr {$x + 0.8}]
+        }
+    }
+    return $x
+}
+
+set ports {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS}
+
+# Floor plan, left to right: the reference loop with its capacitor, a riser
+# field, the zero-crossing comparator, its field, the field of the right-hand
+# column, then the arming comparator, the latches and the VTH filter. Nets
+# that pass between columns meet in the bridge channel under all of them.
+
+cellname create core
+load core
+box values 0 0 0 0
+
+set loop_x 0.0
+set loop_field 44.0
+set zc_x 66.0
+set zc_field 113.0
+set right_field 136.0
+set right_x 160.0
+
+set column bridge
+set scope zc
+set renamed {IB IB_ZC}
+set cursor -12.0
+channel_here bridge {VSS SHOUT VSS VBL VSS ZREF VSS VDDA ARM ZCO IB p1_sense n1_sense}
+
+set column loop
+set cursor 0
+draw_loop $loop_x
+set column zc
+set cursor 0
+draw_zc $zc_x
+
+set column right
+set cursor 0
+set scope arm
+set renamed {IB IB_ARM}
+draw_arm $right_x
+set scope latch
+set renamed {}
+draw_latch $right_x
+set scope core
+channel_here vth_cap {VSS VTH VSS VBL VSS}
+mim CVTH $right_x 30
+cap_tap CVTH top vth_cap VTH
+cap_tap CVTH bottom vth_cap VBL
+
+set ends [list \
+    [riser_field $loop_field loop {VSS ZREF VSS VBL VSS}] \
+    [riser_field $zc_field zc {VSS SHOUT VSS ZREF VSS}] \
+    [riser_field $right_field right {VSS SHOUT VSS VTH VSS VBL VSS}]]
+puts "riser fields end at $ends"
+set overlap [expr {[lindex $ends 0] > $zc_x - 0.5 || [lindex $ends 1] > $right_field - 0.5 \
+    || [lindex $ends 2] > $right_x - 0.5}]
+if {$overlap} {
+    puts "riser fields overlap"
+}
+
+draw_tracks
+set clashes [check_straps]
+
+# each port is labelled at the left end of one of its tracks
+proc port {name} {
+    global span chan
+    foreach key [array names span] {
+        lassign [split $key ,] ch net
+        if {$net eq $name} {
+            label_at $name metal3 [expr {[lindex [lsort -real $span($key)] 0] - 0.3}] $chan($key)
+            return 1
+        }
+    }
+    puts "port $name has no track"
+    return 0
+}
+set unlabelled 0
+foreach name $ports {
+    if {![port $name]} {
+        incr unlabelled
+    }
+}
+
+select top cell
+puts "core bbox [box values]"
+file mkdir [file dirname $out]
+gds write $out
+
+# Magic's full rules; the DRC style also switches the output style, so the GDS is written first
+drc style drc(full)
+drc check
+drc catchup
+set errors [drc listall count total]
+puts "magic drc: $errors"
+puts "strap clashes: $clashes"
+if {$errors > 0} {
+    puts [drc listall why]
+}
+if {$errors > 0 || $clashes > 0 || $overlap || $unlabelled > 0} {
+    file delete $out
+    puts "layout rejected"
+    exit 1
+}
+puts "layout clean"
+quit -noprompt
