@@ -26,7 +26,6 @@ RPRE pre_src zpre 50
 VFAST fast_src 0 0
 RFAST fast_src zfast 50
 
-.include $ROOT/cells/core.spice
 XDUT shout vbl vth clr zpre zfast arm hit zref ib_arm ib_zc vdda vddd 0 core
 
 * loads: the logic's inputs and their routes

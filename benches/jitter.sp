@@ -3,6 +3,8 @@ HERON timing jitter at 115 k electrons, an estimate from .noise and the zero-cro
 * (.noise) plus the zero-crossing comparator's input noise, over the SHOUT slope at the crossing of a
 * transient with the core in place.
 .include $ROOT/benches/include/harness.spice
+* the zero-crossing comparator alone, from its schematic
+.include $ROOT/cells/zc_comp.spice
 XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=16
 
 * channel alone; CLR clears the latches for the operating point and is released at 1 us

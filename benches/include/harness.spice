@@ -83,9 +83,8 @@ CHIT hit 0 50f
 BDET 0 OUT I={time < t0 ? 0 : (time < t0 + 1n ? ipeak*(time - t0)/1n : ipeak*exp(-(time - t0 - 1n)/40n))}
 .ends detector_pulse
 
-* levels above the leaf cells
+* levels above the leaf cells (the drawn core is a leaf, from its extraction)
 .include $ROOT/cells/shaper_lp.spice
 .include $ROOT/cells/shaper_bq.spice
-.include $ROOT/cells/core.spice
 .include $ROOT/cells/channel.spice
 .include $ROOT/cells/heron.spice
