@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/heron.toml
+CONFIGS := signoff/heron.toml signoff/core.toml
 IVERILOG ?= iverilog
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -10,7 +11,7 @@ RTL := rtl/heron_ctrl.sv
 
 .PHONY: all rtl sim pileup loop-shift plots crossings test signoff pending clean layout layout-png
 
-all: rtl
+all: rtl layout
 
 rtl: build/heron_ctrl
 
@@ -70,8 +71,9 @@ build/gds/core.gds: layout/core.tcl
 layout-png: build/gds/core.gds
 	$(PYTHON_EXE) doc/plot_layout.py build/gds/core.gds doc/core_layout.png
 
+# every configuration, each run whole even when one before it fails
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -80,7 +82,7 @@ pending:
 test: all
 	$(PYTHON) -m pytest -q tests
 	@$(MAKE) --no-print-directory pending
-	$(SIGNOFF) run $(CONFIG)
+	@$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build spec
