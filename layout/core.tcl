@@ -118,18 +118,21 @@ array set chan {}
 array set span {}
 
 # A net named twice gets a shield track for each further name: it runs the
-# whole width of the channel and is joined only at its riser.
+# whole width of the channel and is joined only at its riser. Nets joined by
+# a bar (a2|pb) share one track height and must not overlap along it.
 proc channel {name y0 nets} {
     global chan track_pitch column chan_column shields
     set chan_column($name) $column
     set i 0
-    foreach net $nets {
-        set net [net_of $net]
+    foreach entry $nets {
         set y [expr {$y0 + $i * $track_pitch}]
-        if {[info exists chan($name,$net)]} {
-            lappend shields($name,$net) $y
-        } else {
-            set chan($name,$net) $y
+        foreach net [split $entry |] {
+            set net [net_of $net]
+            if {[info exists chan($name,$net)]} {
+                lappend shields($name,$net) $y
+            } else {
+                set chan($name,$net) $y
+            }
         }
         incr i
     }
@@ -248,6 +251,19 @@ proc riser {net x chans} {
     set ys [lsort -real $ys]
     strap m4 $net [expr {$x - $riser_width / 2}] [expr {[lindex $ys 0] - 0.2}] \
         [expr {$x + $riser_width / 2}] [expr {[lindex $ys end] + 0.2}]
+}
+
+# A fast net gets its riser beside its own devices instead of in the field,
+# so that its tracks end there.
+set local_nets {}
+
+proc local_riser {net x chans} {
+    global local_nets
+    set net [net_of $net]
+    if {$net ne "VSS"} {
+        lappend local_nets $net
+    }
+    riser $net $x $chans
 }
 
 proc draw_tracks {} {
@@ -573,7 +589,7 @@ proc loop_spec {name size type} {
 }
 
 proc draw_zc {x0} {
-    global zc_load1_length zc_load2_length zc_degen_length
+    global dev cursor zc_load1_length zc_load2_length zc_degen_length
     set n nfet_01v8
     set lvt nfet_01v8_lvt
     set p pfet_01v8
@@ -591,13 +607,13 @@ proc draw_zc {x0} {
     }
     wire zc_bias_g {zcMB {g IB} zcMT1 {g IB} zcMT2 {g IB} zcMT3 {g IB} zcMT4 {g IB}}
 
-    # first-stage pair, ABBA with dummies
-    channel_here zc_pair_sd {VSS tail1 VSS p1 n1 VSS}
+    # first-stage pair, ABBA with dummies, gates down and drains up to the loads
+    channel_here zc_pair_g {VSS SHOUT VSS ZREF VSS}
     set ring [mos_row $x0 [list \
         [zc_spec zcD1 M1 $lvt] [zc_spec zcM1P1 M1 $lvt] [zc_spec zcM1N1 M1 $lvt] \
         [zc_spec zcM1N2 M1 $lvt] [zc_spec zcM1P2 M1 $lvt] [zc_spec zcD2 M1 $lvt]]]
-    tie_ring $ring zc_pair_sd VSS
-    channel_here zc_pair_g {VSS SHOUT VSS ZREF VSS}
+    tie_ring $ring zc_pair_g VSS
+    channel_here zc_pair_sd {VSS tail1 VSS p1 VSS n1 VSS}
     wire zc_pair_sd {
         zcD1 {d VSS s VSS} zcD2 {d VSS s VSS}
         zcM1P1 {d p1 s tail1} zcM1P2 {d p1 s tail1} zcM1N1 {d n1 s tail1} zcM1N2 {d n1 s tail1}
@@ -606,37 +622,46 @@ proc draw_zc {x0} {
         zcD1 {g VSS} zcD2 {g VSS} zcM1P1 {g SHOUT} zcM1P2 {g SHOUT} zcM1N1 {g ZREF} zcM1N2 {g ZREF}
     }
 
-    # loads of both stages, ABBA, beside the Widlar degeneration
-    channel_here zc_load_b {VSS n1 VDDA p1 VSS a2 b2 degen}
+    # sense switches of the loop, then the loads of both stages (ABBA) and the
+    # Widlar degeneration
+    channel_here zc_load_b {VSS p1_sense n1_sense VSS n1 VDDA p1 VSS b2 VSS a2 VSS degen}
+    set base $cursor
+    set ring [mos_row $x0 [list [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
+    tie_ring $ring zc_load_b VDDA
+    set top $cursor
+    set cursor $base
     res_band [list \
-        [list $x0 0.69 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcRD2}] \
-        [list [expr {$x0 + 10.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
-        [list [expr {$x0 + 20.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
-    channel_here zc_load_t {VSS p_mid n_mid a_mid b_mid degen_mid}
+        [list [expr {$x0 + 5.0}] 0.69 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcRD2}] \
+        [list [expr {$x0 + 13.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
+        [list [expr {$x0 + 23.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
+    set cursor [expr {max($cursor, $top)}]
+    channel_here zc_load_t {VSS p_mid n_mid a_mid b_mid degen_mid enbuf}
     wire zc_load_b {
         zcRD1 {b VSS} zcRD2 {b VSS} zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
         zcR1P1 {b VDDA} zcR1P2 {b p1} zcR1N1 {b VDDA} zcR1N2 {b n1}
         zcR2A1 {b VDDA} zcR2A2 {b a2} zcR2B1 {b VDDA} zcR2B2 {b b2}
         zcRG1 {b degen} zcRG2 {b VSS}
+        zcMSWP {d p1_sense s p1} zcMSWN {d n1_sense s n1}
     }
     wire zc_load_t {
         zcRD1 {t VSS} zcRD2 {t VSS} zcRD3 {t VSS} zcRD4 {t VSS} zcRD5 {t VSS} zcRD6 {t VSS}
         zcR1P1 {t p_mid} zcR1P2 {t p_mid} zcR1N1 {t n_mid} zcR1N2 {t n_mid}
         zcR2A1 {t a_mid} zcR2A2 {t a_mid} zcR2B1 {t b_mid} zcR2B2 {t b_mid}
         zcRG1 {t degen_mid} zcRG2 {t degen_mid}
+        zcMSWP {g enbuf} zcMSWN {g enbuf}
     }
 
-    # second-stage pair (ABBA), latch pair, hold steering, level stage and buffer
-    channel_here zc_logic_sd {VSS tail2 a2 b2 tail3 steer pa pb tail4 nmir cmp enb enbuf zcb ZCO}
+    # hold steering, second-stage pair (ABBA), latch pair, then the level
+    # stage's nmos under its pmos
+    channel_here zc_logic_sd {VSS tail2 enb steer tail3 ZCO VSS zcb enbuf cmp VSS nmir tail4 a2|pb VSS b2|pa}
     set ring [mos_row $x0 [list \
+        [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n] \
         [zc_spec zcD3 M2A $lvt] [zc_spec zcM2A1 M2A $lvt] [zc_spec zcM2B1 M2B $lvt] \
         [zc_spec zcM2B2 M2B $lvt] [zc_spec zcM2A2 M2A $lvt] [zc_spec zcD4 M2A $lvt] \
-        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] \
-        [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n] [zc_spec zcM4A M4 $n] [zc_spec zcM4B M4 $n] \
-        [zc_spec zcM7A M7 $n] [zc_spec zcM7B M7 $n] [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] \
-        [zc_spec zcMI1N MI1N $n] [zc_spec zcMI2N MI2N $n]]]
+        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] [zc_spec zcM4A M4 $n] [zc_spec zcM4B M4 $n] \
+        [zc_spec zcM7A M7 $n] [zc_spec zcM7B M7 $n] [zc_spec zcMI1N MI1N $n] [zc_spec zcMI2N MI2N $n]]]
     tie_ring $ring zc_logic_sd VSS
-    channel_here zc_logic_g {VSS p1 n1 VSS b2 a2 enbuf enb nmir ARM cmp zcb}
+    channel_here zc_logic_g {VSS ARM enb enbuf n1|zcb VSS p1|cmp VSS b2 VSS a2|nmir}
     wire zc_logic_sd {
         zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
         zcM2A1 {d a2 s tail2} zcM2A2 {d a2 s tail2} zcM2B1 {d b2 s tail2} zcM2B2 {d b2 s tail2}
@@ -653,23 +678,44 @@ proc draw_zc {x0} {
         zcMI1N {g cmp} zcMI2N {g zcb}
     }
 
-    # mirrors, enable inverters, buffer and the loop's sense switches
-    channel_here zc_pmos_sd {VDDA enb enbuf pa pb cmp nmir zcb ZCO VSS p1 n1 VSS p1_sense n1_sense}
-    set ring [mos_row $x0 [list \
-        [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p] [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] \
-        [zc_spec zcM6A M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p] \
-        [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
+    # enable inverters on the left, the level stage's mirrors and the buffer
+    # above their nmos
+    channel_here zc_pmos_sd {VSS VDDA enb enbuf ZCO VSS zcb cmp VSS nmir pa VSS pb}
+    set base $cursor
+    set ring [mos_row $x0 [list [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p]]]
     tie_ring $ring zc_pmos_sd VDDA
-    channel_here zc_pmos_g {ARM enb pa pb cmp zcb enbuf}
+    set top $cursor
+    set cursor $base
+    set ring [mos_row [expr {$x0 + 20.0}] [list \
+        [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6A M5 $p] [zc_spec zcM6B M5 $p] \
+        [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]]
+    tie_ring $ring zc_pmos_sd VDDA
+    set cursor [expr {max($cursor, $top)}]
+    channel_here zc_pmos_g {VSS ARM enb pa VSS pb VSS cmp VSS zcb}
     wire zc_pmos_sd {
         zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d pa s VDDA} zcM5B {d pb s VDDA}
         zcM6A {d cmp s VDDA} zcM6B {d nmir s VDDA} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
-        zcMSWP {d p1_sense s p1} zcMSWN {d n1_sense s n1}
     }
     wire zc_pmos_g {
         zcMENP {g ARM} zcMEBP {g enb} zcM5A {g pa} zcM5B {g pb} zcM6A {g pa} zcM6B {g pb}
-        zcMI1P {g cmp} zcMI2P {g zcb} zcMSWP {g enbuf} zcMSWN {g enbuf}
+        zcMI1P {g cmp} zcMI2P {g zcb}
     }
+
+    # risers of the fast nets over their own devices, a VSS riser between the
+    # two sides of each differential pair
+    set x [expr {($dev(zcM2B1,x) + $dev(zcM2B2,x)) / 2.0}]
+    local_riser n1 [expr {$x - 0.8}] {zc_pair_sd zc_load_b zc_logic_g}
+    local_riser VSS $x {zc_pair_sd zc_load_b zc_load_t zc_logic_sd zc_logic_g}
+    local_riser p1 [expr {$x + 0.8}] {zc_pair_sd zc_load_b zc_logic_g}
+    set x [expr {($dev(zcM3A,x) + $dev(zcM3B,x)) / 2.0}]
+    local_riser b2 [expr {$x - 0.8}] {zc_load_b zc_logic_sd zc_logic_g}
+    local_riser VSS $x {zc_load_b zc_load_t zc_logic_sd zc_logic_g}
+    local_riser a2 [expr {$x + 0.8}] {zc_load_b zc_logic_sd zc_logic_g}
+    local_riser pa [expr {$dev(zcM4A,x) + 0.45}] {zc_logic_sd zc_pmos_sd zc_pmos_g}
+    local_riser pb [expr {$dev(zcM4B,x) + 0.35}] {zc_logic_sd zc_pmos_sd zc_pmos_g}
+    local_riser nmir [expr {$dev(zcM7A,x) + 0.15}] {zc_logic_sd zc_logic_g zc_pmos_sd}
+    local_riser cmp [expr {$dev(zcM7B,x) + 0.25}] {zc_logic_sd zc_logic_g zc_pmos_sd zc_pmos_g}
+    local_riser zcb [expr {$dev(zcMI1N,x) + 0.55}] {zc_logic_sd zc_logic_g zc_pmos_sd zc_pmos_g}
 }
 
 proc draw_loop {x0} {
@@ -850,7 +896,7 @@ proc draw_latch {x0} {
 # Every net with tracks in more than one channel gets one met4 riser in the
 # field. The shielded nets come first, each between VSS risers.
 proc riser_field {x0 columns order} {
-    global span chan chan_column
+    global span chan chan_column local_nets
     set where {}
     foreach key [array names chan] {
         lassign [split $key ,] ch net
@@ -866,7 +912,7 @@ proc riser_field {x0 columns order} {
     }
     set nets $order
     foreach net [lsort [dict keys $where]] {
-        if {$net ni $nets && [llength [dict get $where $net]] > 1} {
+        if {$net ni $nets && $net ni $local_nets && [llength [dict get $where $net]] > 1} {
             lappend nets $net
         }
     }
