@@ -266,8 +266,11 @@ proc local_riser {net x chans} {
     riser $net $x $chans
 }
 
+# tracks that leave their channel's column, left out of its shields' extent
+set through {}
+
 proc draw_tracks {} {
-    global span chan track_width shields
+    global span chan track_width shields through
     foreach key [array names span] {
         set xs [lsort -real $span($key)]
         set y $chan($key)
@@ -278,6 +281,7 @@ proc draw_tracks {} {
         lassign [split $key ,] ch net
         set xs {}
         foreach other [array names span $ch,*] {
+            if {$other in $through} continue
             lappend xs {*}$span($other)
         }
         set xs [lsort -real $xs]
@@ -527,19 +531,19 @@ set zc_sizes {
     MT1   {20 2 3}
     MT2   {20 2 4}
     MT3   {20 2 4}
-    MT4   {20 2 1}
+    MT4   {20 2 2}
     M1    {10 1 4}
     M2A   {8 0.5 1}
     M2B   {8.45 0.5 1}
     M3    {3 0.15 1}
     MS    {3 0.15 1}
     M4    {2 0.35 1}
-    M7    {2 0.5 1}
+    M7    {2 0.5 2}
     MEN   {0.5 0.15 1}
     MI1N  {0.5 0.15 1}
     MI2N  {1 0.15 1}
     MENP  {1 0.15 1}
-    M5    {4 0.35 2}
+    M5    {4 0.35 4}
     MI1P  {1 0.15 1}
     MI2P  {2 0.15 1}
     MSW   {0.42 0.15 1}
@@ -716,6 +720,7 @@ proc draw_zc {x0} {
     local_riser nmir [expr {$dev(zcM7A,x) + 0.15}] {zc_logic_sd zc_logic_g zc_pmos_sd}
     local_riser cmp [expr {$dev(zcM7B,x) + 0.25}] {zc_logic_sd zc_logic_g zc_pmos_sd zc_pmos_g}
     local_riser zcb [expr {$dev(zcMI1N,x) + 0.55}] {zc_logic_sd zc_logic_g zc_pmos_sd zc_pmos_g}
+    local_riser ZCO [expr {$dev(zcMI2N,x) + 0.8}] {zc_logic_sd zc_pmos_sd}
 }
 
 proc draw_loop {x0} {
@@ -853,11 +858,11 @@ set latch_nets {
 # The nmos row sits half a pitch right of the pmos row, so that the stubs of
 # both rows can share the middle channel.
 proc draw_latch {x0} {
-    global latch_sizes latch_nets track_pitch cursor
+    global dev through latch_sizes latch_nets track_pitch cursor
 
     set bottom {VSS arm_n arm_q hit_n hit_w hit_q arm_b ARM hit_b HIT}
     set middle {VDDD arm_x arm_n arm_y arm_q hit_z hit_n hit_y hit_q arm_b ARM hit_b HIT ARMT CLR ZCO}
-    set top {ARMT arm_q CLR arm_n ZCO hit_q hit_n arm_b hit_b}
+    set top {ARMT arm_q CLR arm_n ZCO hit_q arm_b hit_n hit_b}
 
     channel_here latch_bottom $bottom
     set ring_n1 [expr {$cursor + 0.3}]
@@ -886,6 +891,14 @@ proc draw_latch {x0} {
         set x [expr {$x + 1.4}]
     }
     set x1 [expr {$x + 0.5}]
+
+    # ZCO comes straight across on its track in the level stage's channel, and
+    # the hit latch's own nets rise over their devices
+    local_riser ZCO [expr {$dev(latchMH1P,x) + 0.35}] {zc_pmos_sd latch_middle latch_top}
+    lappend through zc_pmos_sd,ZCO
+    local_riser hit_n [expr {$dev(latchMH3P,x) + 1.1}] {latch_bottom latch_middle latch_top}
+    local_riser hit_q [expr {$dev(latchMH5P,x) + 2.1}] {latch_bottom latch_middle latch_top}
+    local_riser hit_b [expr {$dev(latchMD2P,x) - 0.4}] {latch_bottom latch_middle latch_top}
 
     ptap_ring $x0 $ring_n1 $x1 $ring_n2
     ntap_ring $x0 $ring_p1 $x1 $ring_p2
@@ -948,7 +961,7 @@ set column bridge
 set scope zc
 set renamed {IB IB_ZC}
 set cursor -12.0
-channel_here bridge {VSS SHOUT VSS VBL VSS ZREF VSS VDDA ARM ZCO IB p1_sense n1_sense}
+channel_here bridge {VSS SHOUT VSS VBL VSS ZREF VSS VDDA ARM IB p1_sense n1_sense}
 
 set column loop
 set cursor 0
