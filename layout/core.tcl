@@ -329,7 +329,8 @@ proc channel_here {name nets} {
     set cursor [expr {$cursor + 1.0 + ([llength $nets] - 1) * $track_pitch}]
 }
 
-# transistors left to right in a guard ring; a pmos row gets its n-well
+# transistors left to right in a guard ring; a pmos row gets its n-well.
+# A spec may end in the device's centre, to line it up with a row above.
 proc mos_row {x0 specs {gap 0.8}} {
     global cursor
     set h 0
@@ -341,8 +342,11 @@ proc mos_row {x0 specs {gap 0.8}} {
     set y [expr {$ring_lo + 0.7 + $half}]
     set x [expr {$x0 + 1.0}]
     foreach spec $specs {
-        lassign $spec name type w l nf
+        lassign $spec name type w l nf centre
         set width [expr {$nf * ($l + 0.29) + 0.29}]
+        if {$centre ne ""} {
+            set x [expr {$centre - $width / 2.0}]
+        }
         mos $name $type [expr {$x + $width / 2.0}] $y $w $l $nf
         set x [expr {$x + $width + $gap}]
     }
@@ -582,9 +586,9 @@ set loop_sizes {
 }
 set zref_cap_size 38.7
 
-proc zc_spec {name size type} {
+proc zc_spec {name size type {centre ""}} {
     global zc_sizes
-    return [list $name $type {*}[dict get $zc_sizes $size]]
+    return [list $name $type {*}[dict get $zc_sizes $size] {*}$centre]
 }
 
 proc loop_spec {name size type} {
@@ -655,48 +659,54 @@ proc draw_zc {x0} {
         zcMSWP {g enbuf} zcMSWN {g enbuf}
     }
 
-    # hold steering, second-stage pair (ABBA), latch pair, then the level
-    # stage's nmos under its pmos
-    channel_here zc_logic_sd {VSS tail2 enb steer tail3 ZCO VSS zcb enbuf cmp VSS nmir tail4 a2|pb VSS b2|pa}
+    # hold steering, second-stage pair (ABBA) and latch pair
+    channel_here zc_logic_sd {VSS tail2 enb enbuf steer tail3 a2 VSS b2}
     set ring [mos_row $x0 [list \
         [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n] \
         [zc_spec zcD3 M2A $lvt] [zc_spec zcM2A1 M2A $lvt] [zc_spec zcM2B1 M2B $lvt] \
         [zc_spec zcM2B2 M2B $lvt] [zc_spec zcM2A2 M2A $lvt] [zc_spec zcD4 M2A $lvt] \
-        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] [zc_spec zcM4A M4 $n] [zc_spec zcM4B M4 $n] \
-        [zc_spec zcM7A M7 $n] [zc_spec zcM7B M7 $n] [zc_spec zcMI1N MI1N $n] [zc_spec zcMI2N MI2N $n]]]
+        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt]]]
     tie_ring $ring zc_logic_sd VSS
-    channel_here zc_logic_g {VSS ARM enb enbuf n1|zcb VSS p1|cmp VSS b2 VSS a2|nmir}
     wire zc_logic_sd {
         zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
         zcM2A1 {d a2 s tail2} zcM2A2 {d a2 s tail2} zcM2B1 {d b2 s tail2} zcM2B2 {d b2 s tail2}
         zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
-        zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcM4A {d pa s tail4} zcM4B {d pb s tail4}
-        zcM7A {d nmir s VSS} zcM7B {d cmp s VSS} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
-        zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
+        zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
     }
+
+    # Level stage: its nmos row sits upside down over the logic row's gate
+    # channel, each device under its pmos, with gates down and drains up.
+    channel_here zc_logic_g {VSS ARM enb enbuf n1 VSS p1 b2 VSS a2 VSS nmir|zcb VSS cmp}
+    set ring [mos_row [expr {$x0 + 21.0}] [list \
+        [zc_spec zcM4A M4 $n 89.4] [zc_spec zcM4B M4 $n 91.13] [zc_spec zcM7A M7 $n 95.73] \
+        [zc_spec zcM7B M7 $n 99.38] [zc_spec zcMI1N MI1N $n 101.97] [zc_spec zcMI2N MI2N $n 103.5]]]
+    tie_ring $ring zc_logic_g VSS
     wire zc_logic_g {
         zcD3 {g VSS} zcD4 {g VSS}
         zcM2A1 {g n1} zcM2A2 {g n1} zcM2B1 {g p1} zcM2B2 {g p1} zcM3A {g b2} zcM3B {g a2}
-        zcMS1 {g enbuf} zcMS2 {g enb}
-        zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMENN {g ARM} zcMEBN {g enb}
-        zcMI1N {g cmp} zcMI2N {g zcb}
+        zcMS1 {g enbuf} zcMS2 {g enb} zcMENN {g ARM} zcMEBN {g enb}
+        zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMI1N {g cmp} zcMI2N {g zcb}
+    }
+    channel_here zc_level_n {VSS tail4 pa|nmir|zcb VSS pb|cmp|ZCO}
+    wire zc_level_n {
+        zcM4A {d pa s tail4} zcM4B {d pb s tail4} zcM7A {d nmir s VSS} zcM7B {d cmp s VSS}
+        zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
     }
 
     # enable inverters on the left, the level stage's mirrors and the buffer
-    # above their nmos
-    channel_here zc_pmos_sd {VSS VDDA enb enbuf ZCO VSS zcb cmp VSS nmir pa VSS pb}
+    channel_here zc_level_p {VSS VDDA enb enbuf pa|nmir|zcb VSS pb|cmp|ZCO}
     set base $cursor
     set ring [mos_row $x0 [list [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p]]]
-    tie_ring $ring zc_pmos_sd VDDA
+    tie_ring $ring zc_level_p VDDA
     set top $cursor
     set cursor $base
     set ring [mos_row [expr {$x0 + 20.0}] [list \
-        [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6A M5 $p] [zc_spec zcM6B M5 $p] \
+        [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcM6A M5 $p] \
         [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]]
-    tie_ring $ring zc_pmos_sd VDDA
+    tie_ring $ring zc_level_p VDDA
     set cursor [expr {max($cursor, $top)}]
-    channel_here zc_pmos_g {VSS ARM enb pa VSS pb VSS cmp VSS zcb}
-    wire zc_pmos_sd {
+    channel_here zc_pmos_g {VSS ARM enb pb|cmp VSS pa|zcb}
+    wire zc_level_p {
         zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d pa s VDDA} zcM5B {d pb s VDDA}
         zcM6A {d cmp s VDDA} zcM6B {d nmir s VDDA} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
     }
@@ -715,12 +725,12 @@ proc draw_zc {x0} {
     local_riser b2 [expr {$x - 0.8}] {zc_load_b zc_logic_sd zc_logic_g}
     local_riser VSS $x {zc_load_b zc_load_t zc_logic_sd zc_logic_g}
     local_riser a2 [expr {$x + 0.8}] {zc_load_b zc_logic_sd zc_logic_g}
-    local_riser pa [expr {$dev(zcM4A,x) + 0.45}] {zc_logic_sd zc_pmos_sd zc_pmos_g}
-    local_riser pb [expr {$dev(zcM4B,x) + 0.35}] {zc_logic_sd zc_pmos_sd zc_pmos_g}
-    local_riser nmir [expr {$dev(zcM7A,x) + 0.15}] {zc_logic_sd zc_logic_g zc_pmos_sd}
-    local_riser cmp [expr {$dev(zcM7B,x) + 0.25}] {zc_logic_sd zc_logic_g zc_pmos_sd zc_pmos_g}
-    local_riser zcb [expr {$dev(zcMI1N,x) + 0.55}] {zc_logic_sd zc_logic_g zc_pmos_sd zc_pmos_g}
-    local_riser ZCO [expr {$dev(zcMI2N,x) + 0.8}] {zc_logic_sd zc_pmos_sd}
+    local_riser pa [expr {$dev(zcM4A,x) + 0.5}] {zc_level_n zc_level_p zc_pmos_g}
+    local_riser pb [expr {$dev(zcM4B,x) + 0.47}] {zc_level_n zc_level_p zc_pmos_g}
+    local_riser nmir [expr {$dev(zcM7A,x) + 1.27}] {zc_logic_g zc_level_n zc_level_p}
+    local_riser cmp [expr {$dev(zcM7B,x) + 1.52}] {zc_logic_g zc_level_n zc_level_p zc_pmos_g}
+    local_riser zcb [expr {$dev(zcMI1N,x) + 0.78}] {zc_logic_g zc_level_n zc_level_p zc_pmos_g}
+    local_riser ZCO [expr {$dev(zcMI2N,x) + 0.8}] {zc_level_n zc_level_p}
 }
 
 proc draw_loop {x0} {
@@ -894,8 +904,8 @@ proc draw_latch {x0} {
 
     # ZCO comes straight across on its track in the level stage's channel, and
     # the hit latch's own nets rise over their devices
-    local_riser ZCO [expr {$dev(latchMH1P,x) + 0.35}] {zc_pmos_sd latch_middle latch_top}
-    lappend through zc_pmos_sd,ZCO
+    local_riser ZCO [expr {$dev(latchMH1P,x) + 0.35}] {zc_level_n latch_middle latch_top}
+    lappend through zc_level_n,ZCO
     local_riser hit_n [expr {$dev(latchMH3P,x) + 1.1}] {latch_bottom latch_middle latch_top}
     local_riser hit_q [expr {$dev(latchMH5P,x) + 2.1}] {latch_bottom latch_middle latch_top}
     local_riser hit_b [expr {$dev(latchMD2P,x) - 0.4}] {latch_bottom latch_middle latch_top}
