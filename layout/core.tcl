@@ -361,6 +361,19 @@ proc mos_row {x0 specs {gap 0.8}} {
     return [list $x0 $ring_lo $x1 $ring_hi]
 }
 
+# centres that mos_row gives a row's devices
+proc row_centres {x0 specs {gap 0.8}} {
+    set x [expr {$x0 + 1.0}]
+    set centres {}
+    foreach spec $specs {
+        lassign $spec name type w l nf
+        set width [expr {$nf * ($l + 0.29) + 0.29}]
+        lappend centres [expr {$x + $width / 2.0}]
+        set x [expr {$x + $width + $gap}]
+    }
+    return $centres
+}
+
 # ring joined to its supply track in the channel below
 proc tie_ring {ring ch net} {
     lassign $ring x0 y0
@@ -676,10 +689,15 @@ proc draw_zc {x0} {
 
     # Level stage: its nmos row sits upside down over the logic row's gate
     # channel, each device under its pmos, with gates down and drains up.
+    set pmos [list \
+        [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcM6A M5 $p] \
+        [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]
+    lassign [row_centres [expr {$x0 + 20.0}] $pmos] x5a x5b x6b x6a xi1 xi2
     channel_here zc_logic_g {VSS ARM enb enbuf n1 VSS p1 b2 VSS a2 VSS nmir|zcb VSS cmp}
     set ring [mos_row [expr {$x0 + 21.0}] [list \
-        [zc_spec zcM4A M4 $n 89.4] [zc_spec zcM4B M4 $n 91.13] [zc_spec zcM7A M7 $n 95.73] \
-        [zc_spec zcM7B M7 $n 99.38] [zc_spec zcMI1N MI1N $n 101.97] [zc_spec zcMI2N MI2N $n 103.5]]]
+        [zc_spec zcM4A M4 $n [expr {$x5a + 0.97}]] [zc_spec zcM4B M4 $n [expr {$x5a + 2.7}]] \
+        [zc_spec zcM7A M7 $n $x6b] [zc_spec zcM7B M7 $n $x6a] \
+        [zc_spec zcMI1N MI1N $n $xi1] [zc_spec zcMI2N MI2N $n $xi2]]]
     tie_ring $ring zc_logic_g VSS
     wire zc_logic_g {
         zcD3 {g VSS} zcD4 {g VSS}
@@ -700,9 +718,7 @@ proc draw_zc {x0} {
     tie_ring $ring zc_level_p VDDA
     set top $cursor
     set cursor $base
-    set ring [mos_row [expr {$x0 + 20.0}] [list \
-        [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcM6A M5 $p] \
-        [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]]
+    set ring [mos_row [expr {$x0 + 20.0}] $pmos]
     tie_ring $ring zc_level_p VDDA
     set cursor [expr {max($cursor, $top)}]
     channel_here zc_pmos_g {VSS ARM enb pb|cmp VSS pa|zcb}
