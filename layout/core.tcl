@@ -672,37 +672,38 @@ proc draw_zc {x0} {
         zcMSWP {g enbuf} zcMSWN {g enbuf}
     }
 
-    # hold steering, second-stage pair (ABBA) and latch pair
-    channel_here zc_logic_sd {VSS tail2 enb enbuf steer tail3 a2 VSS b2}
+    # hold steering, second-stage pair (ABBA) and latch pair, gates down to
+    # keep p1 and n1 short
+    channel_here zc_logic_b {VSS ARM enb enbuf n1|b2 VSS p1|a2}
     set ring [mos_row $x0 [list \
         [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n] \
         [zc_spec zcD3 M2A $lvt] [zc_spec zcM2A1 M2A $lvt] [zc_spec zcM2B1 M2B $lvt] \
         [zc_spec zcM2B2 M2B $lvt] [zc_spec zcM2A2 M2A $lvt] [zc_spec zcD4 M2A $lvt] \
         [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt]]]
-    tie_ring $ring zc_logic_sd VSS
-    wire zc_logic_sd {
-        zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
-        zcM2A1 {d a2 s tail2} zcM2A2 {d a2 s tail2} zcM2B1 {d b2 s tail2} zcM2B2 {d b2 s tail2}
-        zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
-        zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
+    tie_ring $ring zc_logic_b VSS
+    wire zc_logic_b {
+        zcD3 {g VSS} zcD4 {g VSS}
+        zcM2A1 {g n1} zcM2A2 {g n1} zcM2B1 {g p1} zcM2B2 {g p1} zcM3A {g b2} zcM3B {g a2}
+        zcMS1 {g enbuf} zcMS2 {g enb} zcMENN {g ARM} zcMEBN {g enb}
     }
 
-    # Level stage: its nmos row sits upside down over the logic row's gate
+    # Level stage: its nmos row sits upside down over the logic row's drain
     # channel, each device under its pmos, with gates down and drains up.
     set pmos [list \
         [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcM6A M5 $p] \
         [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]
     lassign [row_centres [expr {$x0 + 20.0}] $pmos] x5a x5b x6b x6a xi1 xi2
-    channel_here zc_logic_g {VSS ARM enb enbuf n1 VSS p1 b2 VSS a2 VSS nmir|zcb VSS cmp}
+    channel_here zc_logic_t {VSS tail2 steer tail3 enb enbuf a2 VSS b2 VSS nmir|zcb VSS cmp}
     set ring [mos_row [expr {$x0 + 21.0}] [list \
         [zc_spec zcM4A M4 $n [expr {$x5a + 0.97}]] [zc_spec zcM4B M4 $n [expr {$x5a + 2.7}]] \
         [zc_spec zcM7A M7 $n $x6b] [zc_spec zcM7B M7 $n $x6a] \
         [zc_spec zcMI1N MI1N $n $xi1] [zc_spec zcMI2N MI2N $n $xi2]]]
-    tie_ring $ring zc_logic_g VSS
-    wire zc_logic_g {
-        zcD3 {g VSS} zcD4 {g VSS}
-        zcM2A1 {g n1} zcM2A2 {g n1} zcM2B1 {g p1} zcM2B2 {g p1} zcM3A {g b2} zcM3B {g a2}
-        zcMS1 {g enbuf} zcMS2 {g enb} zcMENN {g ARM} zcMEBN {g enb}
+    tie_ring $ring zc_logic_t VSS
+    wire zc_logic_t {
+        zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
+        zcM2A1 {d a2 s tail2} zcM2A2 {d a2 s tail2} zcM2B1 {d b2 s tail2} zcM2B2 {d b2 s tail2}
+        zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
+        zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
         zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMI1N {g cmp} zcMI2N {g zcb}
     }
     channel_here zc_level_n {VSS tail4 pa|nmir|zcb VSS pb|cmp|ZCO}
@@ -734,18 +735,18 @@ proc draw_zc {x0} {
     # risers of the fast nets over their own devices, a VSS riser between the
     # two sides of each differential pair
     set x [expr {($dev(zcM2B1,x) + $dev(zcM2B2,x)) / 2.0}]
-    local_riser n1 [expr {$x - 0.8}] {zc_pair_sd zc_load_b zc_logic_g}
-    local_riser VSS $x {zc_pair_sd zc_load_b zc_load_t zc_logic_sd zc_logic_g}
-    local_riser p1 [expr {$x + 0.8}] {zc_pair_sd zc_load_b zc_logic_g}
+    local_riser n1 [expr {$x - 0.8}] {zc_pair_sd zc_load_b zc_logic_b}
+    local_riser VSS $x {zc_pair_sd zc_load_b zc_load_t zc_logic_b}
+    local_riser p1 [expr {$x + 0.8}] {zc_pair_sd zc_load_b zc_logic_b}
     set x [expr {($dev(zcM3A,x) + $dev(zcM3B,x)) / 2.0}]
-    local_riser b2 [expr {$x - 0.8}] {zc_load_b zc_logic_sd zc_logic_g}
-    local_riser VSS $x {zc_load_b zc_load_t zc_logic_sd zc_logic_g}
-    local_riser a2 [expr {$x + 0.8}] {zc_load_b zc_logic_sd zc_logic_g}
+    local_riser b2 [expr {$x - 0.8}] {zc_load_b zc_logic_b zc_logic_t}
+    local_riser VSS $x {zc_load_b zc_load_t zc_logic_b zc_logic_t}
+    local_riser a2 [expr {$x + 0.8}] {zc_load_b zc_logic_b zc_logic_t}
     local_riser pa [expr {$dev(zcM4A,x) + 0.5}] {zc_level_n zc_level_p zc_pmos_g}
     local_riser pb [expr {$dev(zcM4B,x) + 0.47}] {zc_level_n zc_level_p zc_pmos_g}
-    local_riser nmir [expr {$dev(zcM7A,x) + 1.27}] {zc_logic_g zc_level_n zc_level_p}
-    local_riser cmp [expr {$dev(zcM7B,x) + 1.52}] {zc_logic_g zc_level_n zc_level_p zc_pmos_g}
-    local_riser zcb [expr {$dev(zcMI1N,x) + 0.78}] {zc_logic_g zc_level_n zc_level_p zc_pmos_g}
+    local_riser nmir [expr {$dev(zcM7A,x) + 1.27}] {zc_logic_t zc_level_n zc_level_p}
+    local_riser cmp [expr {$dev(zcM7B,x) + 1.52}] {zc_logic_t zc_level_n zc_level_p zc_pmos_g}
+    local_riser zcb [expr {$dev(zcMI1N,x) + 0.78}] {zc_logic_t zc_level_n zc_level_p zc_pmos_g}
     local_riser ZCO [expr {$dev(zcMI2N,x) + 0.8}] {zc_level_n zc_level_p}
 }
 
