@@ -706,27 +706,29 @@ proc draw_zc {x0} {
         zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
         zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMI1N {g cmp} zcMI2N {g zcb}
     }
-    channel_here zc_level_n {VSS tail4 pa|nmir|zcb VSS pb|cmp|ZCO}
-    wire zc_level_n {
+    # Both rows' drains meet in one channel. An nmos stub rises from below and
+    # a pmos stub drops from above at nearly the same x, so every net that only
+    # the nmos reach lies below the shared nets and every pmos-only net above.
+    channel_here zc_level_d {VSS tail4 pa|nmir|zcb VSS pb|cmp|ZCO VDDA enb enbuf}
+    wire zc_level_d {
         zcM4A {d pa s tail4} zcM4B {d pb s tail4} zcM7A {d nmir s VSS} zcM7B {d cmp s VSS}
         zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
     }
 
     # enable inverters on the left, the level stage's mirrors and the buffer
-    channel_here zc_level_p {VSS VDDA enb enbuf pa|nmir|zcb VSS pb|cmp|ZCO}
     set base $cursor
     set ring [mos_row $x0 [list [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p]]]
-    tie_ring $ring zc_level_p VDDA
+    tie_ring $ring zc_level_d VDDA
     set top $cursor
     set cursor $base
     set ring [mos_row [expr {$x0 + 20.0}] $pmos]
-    tie_ring $ring zc_level_p VDDA
+    tie_ring $ring zc_level_d VDDA
     set cursor [expr {max($cursor, $top)}]
-    channel_here zc_pmos_g {VSS ARM enb pb|cmp VSS pa|zcb}
-    wire zc_level_p {
+    wire zc_level_d {
         zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d pa s VDDA} zcM5B {d pb s VDDA}
         zcM6A {d cmp s VDDA} zcM6B {d nmir s VDDA} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
     }
+    channel_here zc_pmos_g {VSS ARM enb pb|cmp VSS pa|zcb}
     wire zc_pmos_g {
         zcMENP {g ARM} zcMEBP {g enb} zcM5A {g pa} zcM5B {g pb} zcM6A {g pa} zcM6B {g pb}
         zcMI1P {g cmp} zcMI2P {g zcb}
@@ -742,12 +744,11 @@ proc draw_zc {x0} {
     local_riser b2 [expr {$x - 0.8}] {zc_load_b zc_logic_b zc_logic_t}
     local_riser VSS $x {zc_load_b zc_load_t zc_logic_b zc_logic_t}
     local_riser a2 [expr {$x + 0.8}] {zc_load_b zc_logic_b zc_logic_t}
-    local_riser pa [expr {$dev(zcM4A,x) + 0.5}] {zc_level_n zc_level_p zc_pmos_g}
-    local_riser pb [expr {$dev(zcM4B,x) + 0.47}] {zc_level_n zc_level_p zc_pmos_g}
-    local_riser nmir [expr {$dev(zcM7A,x) + 1.27}] {zc_logic_t zc_level_n zc_level_p}
-    local_riser cmp [expr {$dev(zcM7B,x) + 1.52}] {zc_logic_t zc_level_n zc_level_p zc_pmos_g}
-    local_riser zcb [expr {$dev(zcMI1N,x) + 0.78}] {zc_logic_t zc_level_n zc_level_p zc_pmos_g}
-    local_riser ZCO [expr {$dev(zcMI2N,x) + 0.8}] {zc_level_n zc_level_p}
+    local_riser pa [expr {$dev(zcM4A,x) + 0.5}] {zc_level_d zc_pmos_g}
+    local_riser pb [expr {$dev(zcM4B,x) + 0.47}] {zc_level_d zc_pmos_g}
+    local_riser nmir [expr {$dev(zcM7A,x) + 1.27}] {zc_logic_t zc_level_d}
+    local_riser cmp [expr {$dev(zcM7B,x) + 1.52}] {zc_logic_t zc_level_d zc_pmos_g}
+    local_riser zcb [expr {$dev(zcMI1N,x) + 0.78}] {zc_logic_t zc_level_d zc_pmos_g}
 }
 
 proc draw_loop {x0} {
@@ -921,8 +922,8 @@ proc draw_latch {x0} {
 
     # ZCO comes straight across on its track in the level stage's channel, and
     # the hit latch's own nets rise over their devices
-    local_riser ZCO [expr {$dev(latchMH1P,x) + 0.35}] {zc_level_n latch_middle latch_top}
-    lappend through zc_level_n,ZCO
+    local_riser ZCO [expr {$dev(latchMH1P,x) + 0.35}] {zc_level_d latch_middle latch_top}
+    lappend through zc_level_d,ZCO
     local_riser hit_n [expr {$dev(latchMH3P,x) + 1.1}] {latch_bottom latch_middle latch_top}
     local_riser hit_q [expr {$dev(latchMH5P,x) + 2.1}] {latch_bottom latch_middle latch_top}
     local_riser hit_b [expr {$dev(latchMD2P,x) - 0.4}] {latch_bottom latch_middle latch_top}
