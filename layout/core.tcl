@@ -634,7 +634,7 @@ proc draw_zc {x0} {
         [zc_spec zcD1 M1 $lvt] [zc_spec zcM1P1 M1 $lvt] [zc_spec zcM1N1 M1 $lvt] \
         [zc_spec zcM1N2 M1 $lvt] [zc_spec zcM1P2 M1 $lvt] [zc_spec zcD2 M1 $lvt]]]
     tie_ring $ring zc_pair_g VSS
-    channel_here zc_pair_sd {VSS tail1 VSS p1 VSS n1 VSS}
+    channel_here zc_pair_sd {VSS p1 VSS n1 VSS tail1}
     wire zc_pair_sd {
         zcD1 {d VSS s VSS} zcD2 {d VSS s VSS}
         zcM1P1 {d p1 s tail1} zcM1P2 {d p1 s tail1} zcM1N1 {d n1 s tail1} zcM1N2 {d n1 s tail1}
@@ -645,7 +645,7 @@ proc draw_zc {x0} {
 
     # sense switches of the loop, then the loads of both stages (ABBA) and the
     # Widlar degeneration
-    channel_here zc_load_b {VSS p1_sense n1_sense VSS n1 VDDA p1 VSS b2 VSS a2 VSS degen}
+    channel_here zc_load_b {VSS p1_sense n1_sense degen a_mid b_mid VSS n1 VDDA p1 VSS}
     set base $cursor
     set ring [mos_row $x0 [list [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
     tie_ring $ring zc_load_b VDDA
@@ -656,18 +656,18 @@ proc draw_zc {x0} {
         [list [expr {$x0 + 13.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
         [list [expr {$x0 + 23.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
     set cursor [expr {max($cursor, $top)}]
-    channel_here zc_load_t {VSS p_mid n_mid a_mid b_mid degen_mid enbuf}
+    channel_here zc_load_t {VSS b2 VSS a2 VSS VDDA p_mid n_mid degen_mid enbuf}
     wire zc_load_b {
         zcRD1 {b VSS} zcRD2 {b VSS} zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
         zcR1P1 {b VDDA} zcR1P2 {b p1} zcR1N1 {b VDDA} zcR1N2 {b n1}
-        zcR2A1 {b VDDA} zcR2A2 {b a2} zcR2B1 {b VDDA} zcR2B2 {b b2}
+        zcR2A1 {b a_mid} zcR2A2 {b a_mid} zcR2B1 {b b_mid} zcR2B2 {b b_mid}
         zcRG1 {b degen} zcRG2 {b VSS}
         zcMSWP {d p1_sense s p1} zcMSWN {d n1_sense s n1}
     }
     wire zc_load_t {
         zcRD1 {t VSS} zcRD2 {t VSS} zcRD3 {t VSS} zcRD4 {t VSS} zcRD5 {t VSS} zcRD6 {t VSS}
         zcR1P1 {t p_mid} zcR1P2 {t p_mid} zcR1N1 {t n_mid} zcR1N2 {t n_mid}
-        zcR2A1 {t a_mid} zcR2A2 {t a_mid} zcR2B1 {t b_mid} zcR2B2 {t b_mid}
+        zcR2A1 {t VDDA} zcR2A2 {t a2} zcR2B1 {t VDDA} zcR2B2 {t b2}
         zcRG1 {t degen_mid} zcRG2 {t degen_mid}
         zcMSWP {g enbuf} zcMSWN {g enbuf}
     }
@@ -693,7 +693,7 @@ proc draw_zc {x0} {
         [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcM6A M5 $p] \
         [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]
     lassign [row_centres [expr {$x0 + 20.0}] $pmos] x5a x5b x6b x6a xi1 xi2
-    channel_here zc_logic_t {VSS tail2 steer tail3 enb enbuf a2 VSS b2 VSS nmir|zcb VSS cmp}
+    channel_here zc_logic_t {VSS a2 VSS b2 VSS tail2 steer tail3 enb enbuf nmir|zcb VSS cmp}
     set ring [mos_row [expr {$x0 + 21.0}] [list \
         [zc_spec zcM4A M4 $n [expr {$x5a + 0.97}]] [zc_spec zcM4B M4 $n [expr {$x5a + 2.7}]] \
         [zc_spec zcM7A M7 $n $x6b] [zc_spec zcM7B M7 $n $x6a] \
@@ -741,9 +741,9 @@ proc draw_zc {x0} {
     local_riser VSS $x {zc_pair_sd zc_load_b zc_load_t zc_logic_b}
     local_riser p1 [expr {$x + 0.8}] {zc_pair_sd zc_load_b zc_logic_b}
     set x [expr {($dev(zcM3A,x) + $dev(zcM3B,x)) / 2.0}]
-    local_riser b2 [expr {$x - 0.8}] {zc_load_b zc_logic_b zc_logic_t}
-    local_riser VSS $x {zc_load_b zc_load_t zc_logic_b zc_logic_t}
-    local_riser a2 [expr {$x + 0.8}] {zc_load_b zc_logic_b zc_logic_t}
+    local_riser b2 [expr {$x - 0.8}] {zc_load_t zc_logic_b zc_logic_t}
+    local_riser VSS $x {zc_load_t zc_logic_b zc_logic_t}
+    local_riser a2 [expr {$x + 0.8}] {zc_load_t zc_logic_b zc_logic_t}
     local_riser pa [expr {$dev(zcM4A,x) + 0.5}] {zc_level_d zc_pmos_g}
     local_riser pb [expr {$dev(zcM4B,x) + 0.47}] {zc_level_d zc_pmos_g}
     local_riser nmir [expr {$dev(zcM7A,x) + 1.27}] {zc_logic_t zc_level_d}
