@@ -637,7 +637,7 @@ proc draw_zc {x0} {
     channel_here zc_pair_sd {VSS p1 VSS n1 VSS tail1}
     wire zc_pair_sd {
         zcD1 {d VSS s VSS} zcD2 {d VSS s VSS}
-        zcM1P1 {d p1 s tail1} zcM1P2 {d p1 s tail1} zcM1N1 {d n1 s tail1} zcM1N2 {d n1 s tail1}
+        zcM1P1 {d tail1 s p1} zcM1P2 {d tail1 s p1} zcM1N1 {d tail1 s n1} zcM1N2 {d tail1 s n1}
     }
     wire zc_pair_g {
         zcD1 {g VSS} zcD2 {g VSS} zcM1P1 {g SHOUT} zcM1P2 {g SHOUT} zcM1N1 {g ZREF} zcM1N2 {g ZREF}
@@ -711,7 +711,7 @@ proc draw_zc {x0} {
     # the nmos reach lies below the shared nets and every pmos-only net above.
     channel_here zc_level_d {VSS tail4 pa|nmir|zcb VSS pb|cmp|ZCO VDDA enb enbuf}
     wire zc_level_d {
-        zcM4A {d pa s tail4} zcM4B {d pb s tail4} zcM7A {d nmir s VSS} zcM7B {d cmp s VSS}
+        zcM4A {d pa s tail4} zcM4B {d pb s tail4} zcM7A {d VSS s nmir} zcM7B {d VSS s cmp}
         zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
     }
 
@@ -725,8 +725,8 @@ proc draw_zc {x0} {
     tie_ring $ring zc_level_d VDDA
     set cursor [expr {max($cursor, $top)}]
     wire zc_level_d {
-        zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d pa s VDDA} zcM5B {d pb s VDDA}
-        zcM6A {d cmp s VDDA} zcM6B {d nmir s VDDA} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
+        zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d VDDA s pa} zcM5B {d VDDA s pb}
+        zcM6A {d VDDA s cmp} zcM6B {d VDDA s nmir} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
     }
     channel_here zc_pmos_g {VSS ARM enb pb|cmp VSS pa|zcb}
     wire zc_pmos_g {
