@@ -550,8 +550,8 @@ set zc_sizes {
     MT3   {20 2 4}
     MT4   {20 2 2}
     M1    {10 1 4}
-    M2A   {8 0.5 1}
-    M2B   {8.45 0.5 1}
+    M2A   {4 0.5 2}
+    M2B   {4.225 0.5 2}
     M3    {3 0.15 1}
     MS    {3 0.15 1}
     M4    {2 0.35 1}
@@ -692,16 +692,16 @@ proc draw_zc {x0} {
     set pmos [list \
         [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcM6A M5 $p] \
         [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]
-    lassign [row_centres [expr {$x0 + 20.0}] $pmos] x5a x5b x6b x6a xi1 xi2
+    lassign [row_centres [expr {$x0 + 25.0}] $pmos] x5a x5b x6b x6a xi1 xi2
     channel_here zc_logic_t {VSS a2 VSS b2 VSS tail2 steer tail3 enb enbuf nmir|zcb VSS cmp}
-    set ring [mos_row [expr {$x0 + 21.0}] [list \
+    set ring [mos_row [expr {$x0 + 26.0}] [list \
         [zc_spec zcM4A M4 $n [expr {$x5a + 0.97}]] [zc_spec zcM4B M4 $n [expr {$x5a + 2.7}]] \
         [zc_spec zcM7A M7 $n $x6b] [zc_spec zcM7B M7 $n $x6a] \
         [zc_spec zcMI1N MI1N $n $xi1] [zc_spec zcMI2N MI2N $n $xi2]]]
     tie_ring $ring zc_logic_t VSS
     wire zc_logic_t {
         zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
-        zcM2A1 {d a2 s tail2} zcM2A2 {d a2 s tail2} zcM2B1 {d b2 s tail2} zcM2B2 {d b2 s tail2}
+        zcM2A1 {d tail2 s a2} zcM2A2 {d tail2 s a2} zcM2B1 {d tail2 s b2} zcM2B2 {d tail2 s b2}
         zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
         zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
         zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMI1N {g cmp} zcMI2N {g zcb}
@@ -721,7 +721,7 @@ proc draw_zc {x0} {
     tie_ring $ring zc_level_d VDDA
     set top $cursor
     set cursor $base
-    set ring [mos_row [expr {$x0 + 20.0}] $pmos]
+    set ring [mos_row [expr {$x0 + 25.0}] $pmos]
     tie_ring $ring zc_level_d VDDA
     set cursor [expr {max($cursor, $top)}]
     wire zc_level_d {
