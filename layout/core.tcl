@@ -643,18 +643,18 @@ proc draw_zc {x0} {
         zcD1 {g VSS} zcD2 {g VSS} zcM1P1 {g SHOUT} zcM1P2 {g SHOUT} zcM1N1 {g ZREF} zcM1N2 {g ZREF}
     }
 
-    # sense switches of the loop, then the loads of both stages (ABBA) and the
-    # Widlar degeneration
+    # loads of both stages (ABBA) with the loop's sense switches between them,
+    # and the Widlar degeneration
     channel_here zc_load_b {VSS p1_sense n1_sense degen a_mid b_mid VSS n1 VDDA p1 VSS}
     set base $cursor
-    set ring [mos_row $x0 [list [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
+    set ring [mos_row [expr {$x0 + 14.0}] [list [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
     tie_ring $ring zc_load_b VDDA
     set top $cursor
     set cursor $base
     res_band [list \
         [list [expr {$x0 + 5.0}] 0.69 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcRD2}] \
-        [list [expr {$x0 + 13.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
-        [list [expr {$x0 + 23.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
+        [list [expr {$x0 + 18.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
+        [list [expr {$x0 + 28.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
     set cursor [expr {max($cursor, $top)}]
     channel_here zc_load_t {VSS b2 VSS a2 VSS VDDA p_mid n_mid degen_mid enbuf}
     wire zc_load_b {
@@ -672,14 +672,14 @@ proc draw_zc {x0} {
         zcMSWP {g enbuf} zcMSWN {g enbuf}
     }
 
-    # hold steering, second-stage pair (ABBA) and latch pair, gates down to
+    # second-stage pair (ABBA), latch pair and hold steering, gates down to
     # keep p1 and n1 short
     channel_here zc_logic_b {VSS ARM enb enbuf n1|b2 VSS p1|a2}
     set ring [mos_row $x0 [list \
-        [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n] \
+        [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] \
         [zc_spec zcD3 M2A $lvt] [zc_spec zcM2A1 M2A $lvt] [zc_spec zcM2B1 M2B $lvt] \
         [zc_spec zcM2B2 M2B $lvt] [zc_spec zcM2A2 M2A $lvt] [zc_spec zcD4 M2A $lvt] \
-        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt]]]
+        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n]]]
     tie_ring $ring zc_logic_b VSS
     wire zc_logic_b {
         zcD3 {g VSS} zcD4 {g VSS}
