@@ -45,18 +45,18 @@ XMENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1
 XMEBP enbuf enb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEBN enbuf enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* logic level: symmetric stage, rail-to-rail at cmp, 20 uA a branch. Its nodes carry
-* 15 to 20 fF of wiring each in the drawn core, and cmp must slew 0.9 V.
-XMT4 tail4 IB VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* logic level: symmetric stage, rail-to-rail at cmp, 30 uA a branch, because cmp
+* carries about 14 fF of wiring in the drawn core and must slew 0.9 V
+XMT4 tail4 IB VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * svt pair, whose larger gate-source voltage leaves the drains room at ss_cold
 XM4A pa a2 tail4 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4B pb b2 tail4 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM5A pa pa VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM5B pb pb VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM6A cmp pa VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM6B nmir pb VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM7A nmir nmir VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM7B cmp nmir VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5A pa pa VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM5B pb pb VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM6A cmp pa VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM6B nmir pb VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM7A nmir nmir VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XM7B cmp nmir VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * output buffer
 XMI1P zcb cmp VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
