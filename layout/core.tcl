@@ -889,7 +889,7 @@ proc draw_latch {x0} {
     global dev through latch_sizes latch_nets track_pitch cursor
 
     set bottom {VSS arm_n arm_q arm_b ARM HIT hit_w hit_q hit_n|hit_b}
-    set middle {VDDD arm_x arm_n arm_y arm_q hit_z hit_n hit_y hit_q arm_b ARM hit_b HIT ARMT CLR ZCO}
+    set middle {ARMT|ZCO hit_q CLR arm_q arm_n|hit_n arm_b ARM|hit_b VDDD HIT arm_x|hit_z arm_y|hit_y}
     set top {hit_n|ZCO|hit_b arm_b hit_q ARMT arm_q CLR arm_n}
 
     channel_here latch_bottom $bottom
