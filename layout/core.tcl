@@ -118,18 +118,21 @@ array set chan {}
 array set span {}
 
 # A net named twice gets a shield track for each further name: it runs the
-# whole width of the channel and is joined only at its riser.
+# whole width of the channel and is joined only at its riser. Nets joined by
+# a bar (a2|pb) share one track height and must not overlap along it.
 proc channel {name y0 nets} {
     global chan track_pitch column chan_column shields
     set chan_column($name) $column
     set i 0
-    foreach net $nets {
-        set net [net_of $net]
+    foreach entry $nets {
         set y [expr {$y0 + $i * $track_pitch}]
-        if {[info exists chan($name,$net)]} {
-            lappend shields($name,$net) $y
-        } else {
-            set chan($name,$net) $y
+        foreach net [split $entry |] {
+            set net [net_of $net]
+            if {[info exists chan($name,$net)]} {
+                lappend shields($name,$net) $y
+            } else {
+                set chan($name,$net) $y
+            }
         }
         incr i
     }
@@ -250,8 +253,24 @@ proc riser {net x chans} {
         [expr {$x + $riser_width / 2}] [expr {[lindex $ys end] + 0.2}]
 }
 
+# A fast net gets its riser beside its own devices instead of in the field,
+# so that its tracks end there.
+set local_nets {}
+
+proc local_riser {net x chans} {
+    global local_nets
+    set net [net_of $net]
+    if {$net ne "VSS"} {
+        lappend local_nets $net
+    }
+    riser $net $x $chans
+}
+
+# tracks that leave their channel's column, left out of its shields' extent
+set through {}
+
 proc draw_tracks {} {
-    global span chan track_width shields
+    global span chan track_width shields through
     foreach key [array names span] {
         set xs [lsort -real $span($key)]
         set y $chan($key)
@@ -262,6 +281,7 @@ proc draw_tracks {} {
         lassign [split $key ,] ch net
         set xs {}
         foreach other [array names span $ch,*] {
+            if {$other in $through} continue
             lappend xs {*}$span($other)
         }
         set xs [lsort -real $xs]
@@ -309,7 +329,8 @@ proc channel_here {name nets} {
     set cursor [expr {$cursor + 1.0 + ([llength $nets] - 1) * $track_pitch}]
 }
 
-# transistors left to right in a guard ring; a pmos row gets its n-well
+# transistors left to right in a guard ring; a pmos row gets its n-well.
+# A spec may end in the device's centre, to line it up with a row above.
 proc mos_row {x0 specs {gap 0.8}} {
     global cursor
     set h 0
@@ -321,8 +342,11 @@ proc mos_row {x0 specs {gap 0.8}} {
     set y [expr {$ring_lo + 0.7 + $half}]
     set x [expr {$x0 + 1.0}]
     foreach spec $specs {
-        lassign $spec name type w l nf
+        lassign $spec name type w l nf centre
         set width [expr {$nf * ($l + 0.29) + 0.29}]
+        if {$centre ne ""} {
+            set x [expr {$centre - $width / 2.0}]
+        }
         mos $name $type [expr {$x + $width / 2.0}] $y $w $l $nf
         set x [expr {$x + $width + $gap}]
     }
@@ -335,6 +359,19 @@ proc mos_row {x0 specs {gap 0.8}} {
     }
     set cursor [expr {$ring_hi + 0.3}]
     return [list $x0 $ring_lo $x1 $ring_hi]
+}
+
+# centres that mos_row gives a row's devices
+proc row_centres {x0 specs {gap 0.8}} {
+    set x [expr {$x0 + 1.0}]
+    set centres {}
+    foreach spec $specs {
+        lassign $spec name type w l nf
+        set width [expr {$nf * ($l + 0.29) + 0.29}]
+        lappend centres [expr {$x + $width / 2.0}]
+        set x [expr {$x + $width + $gap}]
+    }
+    return $centres
 }
 
 # ring joined to its supply track in the channel below
@@ -511,19 +548,19 @@ set zc_sizes {
     MT1   {20 2 3}
     MT2   {20 2 4}
     MT3   {20 2 4}
-    MT4   {20 2 1}
+    MT4   {20 2 3}
     M1    {10 1 4}
-    M2A   {8 0.5 1}
-    M2B   {8.45 0.5 1}
+    M2A   {4 0.5 2}
+    M2B   {4.225 0.5 2}
     M3    {3 0.15 1}
     MS    {3 0.15 1}
     M4    {2 0.35 1}
-    M7    {2 0.5 1}
+    M7    {3 0.5 2}
     MEN   {0.5 0.15 1}
     MI1N  {0.5 0.15 1}
     MI2N  {1 0.15 1}
     MENP  {1 0.15 1}
-    M5    {4 0.35 2}
+    M5    {6 0.35 4}
     MI1P  {1 0.15 1}
     MI2P  {2 0.15 1}
     MSW   {0.42 0.15 1}
@@ -562,9 +599,9 @@ set loop_sizes {
 }
 set zref_cap_size 38.7
 
-proc zc_spec {name size type} {
+proc zc_spec {name size type {centre ""}} {
     global zc_sizes
-    return [list $name $type {*}[dict get $zc_sizes $size]]
+    return [list $name $type {*}[dict get $zc_sizes $size] {*}$centre]
 }
 
 proc loop_spec {name size type} {
@@ -573,7 +610,7 @@ proc loop_spec {name size type} {
 }
 
 proc draw_zc {x0} {
-    global zc_load1_length zc_load2_length zc_degen_length
+    global dev cursor zc_load1_length zc_load2_length zc_degen_length
     set n nfet_01v8
     set lvt nfet_01v8_lvt
     set p pfet_01v8
@@ -591,85 +628,127 @@ proc draw_zc {x0} {
     }
     wire zc_bias_g {zcMB {g IB} zcMT1 {g IB} zcMT2 {g IB} zcMT3 {g IB} zcMT4 {g IB}}
 
-    # first-stage pair, ABBA with dummies
-    channel_here zc_pair_sd {VSS tail1 VSS p1 n1 VSS}
+    # first-stage pair, ABBA with dummies, gates down and drains up to the loads
+    channel_here zc_pair_g {VSS SHOUT VSS ZREF VSS}
     set ring [mos_row $x0 [list \
         [zc_spec zcD1 M1 $lvt] [zc_spec zcM1P1 M1 $lvt] [zc_spec zcM1N1 M1 $lvt] \
         [zc_spec zcM1N2 M1 $lvt] [zc_spec zcM1P2 M1 $lvt] [zc_spec zcD2 M1 $lvt]]]
-    tie_ring $ring zc_pair_sd VSS
-    channel_here zc_pair_g {VSS SHOUT VSS ZREF VSS}
+    tie_ring $ring zc_pair_g VSS
+    channel_here zc_pair_sd {VSS p1 VSS n1 VSS tail1}
     wire zc_pair_sd {
         zcD1 {d VSS s VSS} zcD2 {d VSS s VSS}
-        zcM1P1 {d p1 s tail1} zcM1P2 {d p1 s tail1} zcM1N1 {d n1 s tail1} zcM1N2 {d n1 s tail1}
+        zcM1P1 {d tail1 s p1} zcM1P2 {d tail1 s p1} zcM1N1 {d tail1 s n1} zcM1N2 {d tail1 s n1}
     }
     wire zc_pair_g {
         zcD1 {g VSS} zcD2 {g VSS} zcM1P1 {g SHOUT} zcM1P2 {g SHOUT} zcM1N1 {g ZREF} zcM1N2 {g ZREF}
     }
 
-    # loads of both stages, ABBA, beside the Widlar degeneration
-    channel_here zc_load_b {VSS n1 VDDA p1 VSS a2 b2 degen}
+    # loads of both stages (ABBA) with the loop's sense switches between them,
+    # and the Widlar degeneration
+    channel_here zc_load_b {VSS p1_sense n1_sense degen a_mid b_mid VSS n1 VDDA p1 VSS}
+    set base $cursor
+    set ring [mos_row [expr {$x0 + 14.0}] [list [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
+    tie_ring $ring zc_load_b VDDA
+    set top $cursor
+    set cursor $base
     res_band [list \
-        [list $x0 0.69 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcRD2}] \
-        [list [expr {$x0 + 10.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
-        [list [expr {$x0 + 20.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
-    channel_here zc_load_t {VSS p_mid n_mid a_mid b_mid degen_mid}
+        [list [expr {$x0 + 5.0}] 0.69 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcRD2}] \
+        [list [expr {$x0 + 18.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
+        [list [expr {$x0 + 28.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
+    set cursor [expr {max($cursor, $top)}]
+    channel_here zc_load_t {VSS b2 VSS a2 VSS VDDA p_mid n_mid degen_mid enbuf}
     wire zc_load_b {
         zcRD1 {b VSS} zcRD2 {b VSS} zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
         zcR1P1 {b VDDA} zcR1P2 {b p1} zcR1N1 {b VDDA} zcR1N2 {b n1}
-        zcR2A1 {b VDDA} zcR2A2 {b a2} zcR2B1 {b VDDA} zcR2B2 {b b2}
+        zcR2A1 {b a_mid} zcR2A2 {b a_mid} zcR2B1 {b b_mid} zcR2B2 {b b_mid}
         zcRG1 {b degen} zcRG2 {b VSS}
+        zcMSWP {d p1_sense s p1} zcMSWN {d n1_sense s n1}
     }
     wire zc_load_t {
         zcRD1 {t VSS} zcRD2 {t VSS} zcRD3 {t VSS} zcRD4 {t VSS} zcRD5 {t VSS} zcRD6 {t VSS}
         zcR1P1 {t p_mid} zcR1P2 {t p_mid} zcR1N1 {t n_mid} zcR1N2 {t n_mid}
-        zcR2A1 {t a_mid} zcR2A2 {t a_mid} zcR2B1 {t b_mid} zcR2B2 {t b_mid}
+        zcR2A1 {t VDDA} zcR2A2 {t a2} zcR2B1 {t VDDA} zcR2B2 {t b2}
         zcRG1 {t degen_mid} zcRG2 {t degen_mid}
+        zcMSWP {g enbuf} zcMSWN {g enbuf}
     }
 
-    # second-stage pair (ABBA), latch pair, hold steering, level stage and buffer
-    channel_here zc_logic_sd {VSS tail2 a2 b2 tail3 steer pa pb tail4 nmir cmp enb enbuf zcb ZCO}
+    # second-stage pair (ABBA), latch pair and hold steering, gates down to
+    # keep p1 and n1 short
+    channel_here zc_logic_b {VSS ARM enb enbuf n1|b2 VSS p1|a2}
     set ring [mos_row $x0 [list \
+        [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] \
         [zc_spec zcD3 M2A $lvt] [zc_spec zcM2A1 M2A $lvt] [zc_spec zcM2B1 M2B $lvt] \
         [zc_spec zcM2B2 M2B $lvt] [zc_spec zcM2A2 M2A $lvt] [zc_spec zcD4 M2A $lvt] \
-        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] \
-        [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n] [zc_spec zcM4A M4 $n] [zc_spec zcM4B M4 $n] \
-        [zc_spec zcM7A M7 $n] [zc_spec zcM7B M7 $n] [zc_spec zcMENN MEN $n] [zc_spec zcMEBN MEN $n] \
-        [zc_spec zcMI1N MI1N $n] [zc_spec zcMI2N MI2N $n]]]
-    tie_ring $ring zc_logic_sd VSS
-    channel_here zc_logic_g {VSS p1 n1 VSS b2 a2 enbuf enb nmir ARM cmp zcb}
-    wire zc_logic_sd {
-        zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
-        zcM2A1 {d a2 s tail2} zcM2A2 {d a2 s tail2} zcM2B1 {d b2 s tail2} zcM2B2 {d b2 s tail2}
-        zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
-        zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcM4A {d pa s tail4} zcM4B {d pb s tail4}
-        zcM7A {d nmir s VSS} zcM7B {d cmp s VSS} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
-        zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
-    }
-    wire zc_logic_g {
+        [zc_spec zcM3A M3 $lvt] [zc_spec zcM3B M3 $lvt] [zc_spec zcMS1 MS $n] [zc_spec zcMS2 MS $n]]]
+    tie_ring $ring zc_logic_b VSS
+    wire zc_logic_b {
         zcD3 {g VSS} zcD4 {g VSS}
         zcM2A1 {g n1} zcM2A2 {g n1} zcM2B1 {g p1} zcM2B2 {g p1} zcM3A {g b2} zcM3B {g a2}
-        zcMS1 {g enbuf} zcMS2 {g enb}
-        zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMENN {g ARM} zcMEBN {g enb}
-        zcMI1N {g cmp} zcMI2N {g zcb}
+        zcMS1 {g enbuf} zcMS2 {g enb} zcMENN {g ARM} zcMEBN {g enb}
     }
 
-    # mirrors, enable inverters, buffer and the loop's sense switches
-    channel_here zc_pmos_sd {VDDA enb enbuf pa pb cmp nmir zcb ZCO VSS p1 n1 VSS p1_sense n1_sense}
-    set ring [mos_row $x0 [list \
-        [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p] [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] \
-        [zc_spec zcM6A M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p] \
-        [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
-    tie_ring $ring zc_pmos_sd VDDA
-    channel_here zc_pmos_g {ARM enb pa pb cmp zcb enbuf}
-    wire zc_pmos_sd {
-        zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d pa s VDDA} zcM5B {d pb s VDDA}
-        zcM6A {d cmp s VDDA} zcM6B {d nmir s VDDA} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
-        zcMSWP {d p1_sense s p1} zcMSWN {d n1_sense s n1}
+    # Level stage: its nmos row sits upside down over the logic row's drain
+    # channel, each device under its pmos, with gates down and drains up.
+    set pmos [list \
+        [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcM6A M5 $p] \
+        [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]
+    lassign [row_centres [expr {$x0 + 25.0}] $pmos] x5a x5b x6b x6a xi1 xi2
+    channel_here zc_logic_t {VSS a2 VSS b2 VSS tail2 steer tail3 enb enbuf nmir|zcb VSS cmp}
+    set ring [mos_row [expr {$x0 + 26.0}] [list \
+        [zc_spec zcM4A M4 $n [expr {$x5a + 0.97}]] [zc_spec zcM4B M4 $n [expr {$x5a + 2.7}]] \
+        [zc_spec zcM7A M7 $n $x6b] [zc_spec zcM7B M7 $n $x6a] \
+        [zc_spec zcMI1N MI1N $n $xi1] [zc_spec zcMI2N MI2N $n $xi2]]]
+    tie_ring $ring zc_logic_t VSS
+    wire zc_logic_t {
+        zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
+        zcM2A1 {d tail2 s a2} zcM2A2 {d tail2 s a2} zcM2B1 {d tail2 s b2} zcM2B2 {d tail2 s b2}
+        zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
+        zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
+        zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMI1N {g cmp} zcMI2N {g zcb}
     }
+    # Both rows' drains meet in one channel. An nmos stub rises from below and
+    # a pmos stub drops from above at nearly the same x, so every net that only
+    # the nmos reach lies below the shared nets and every pmos-only net above.
+    channel_here zc_level_d {VSS tail4 pa|nmir|zcb VSS pb|cmp|ZCO VDDA enb enbuf}
+    wire zc_level_d {
+        zcM4A {d pa s tail4} zcM4B {d pb s tail4} zcM7A {d VSS s nmir} zcM7B {d VSS s cmp}
+        zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
+    }
+
+    # enable inverters on the left, the level stage's mirrors and the buffer
+    set base $cursor
+    set ring [mos_row $x0 [list [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p]]]
+    tie_ring $ring zc_level_d VDDA
+    set top $cursor
+    set cursor $base
+    set ring [mos_row [expr {$x0 + 25.0}] $pmos]
+    tie_ring $ring zc_level_d VDDA
+    set cursor [expr {max($cursor, $top)}]
+    wire zc_level_d {
+        zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d VDDA s pa} zcM5B {d VDDA s pb}
+        zcM6A {d VDDA s cmp} zcM6B {d VDDA s nmir} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
+    }
+    channel_here zc_pmos_g {VSS ARM enb pb|cmp VSS pa|zcb}
     wire zc_pmos_g {
         zcMENP {g ARM} zcMEBP {g enb} zcM5A {g pa} zcM5B {g pb} zcM6A {g pa} zcM6B {g pb}
-        zcMI1P {g cmp} zcMI2P {g zcb} zcMSWP {g enbuf} zcMSWN {g enbuf}
+        zcMI1P {g cmp} zcMI2P {g zcb}
     }
+
+    # risers of the fast nets over their own devices, a VSS riser between the
+    # two sides of each differential pair
+    set x [expr {($dev(zcM2B1,x) + $dev(zcM2B2,x)) / 2.0}]
+    local_riser n1 [expr {$x - 0.8}] {zc_pair_sd zc_load_b zc_logic_b}
+    local_riser VSS $x {zc_pair_sd zc_load_b zc_load_t zc_logic_b}
+    local_riser p1 [expr {$x + 0.8}] {zc_pair_sd zc_load_b zc_logic_b}
+    set x [expr {($dev(zcM3A,x) + $dev(zcM3B,x)) / 2.0}]
+    local_riser b2 [expr {$x - 0.8}] {zc_load_t zc_logic_b zc_logic_t}
+    local_riser VSS $x {zc_load_t zc_logic_b zc_logic_t}
+    local_riser a2 [expr {$x + 0.8}] {zc_load_t zc_logic_b zc_logic_t}
+    local_riser pa [expr {$dev(zcM4A,x) + 0.5}] {zc_level_d zc_pmos_g}
+    local_riser pb [expr {$dev(zcM4B,x) + 0.47}] {zc_level_d zc_pmos_g}
+    local_riser nmir [expr {$dev(zcM7A,x) + 1.27}] {zc_logic_t zc_level_d}
+    local_riser cmp [expr {$dev(zcM7B,x) + 1.52}] {zc_logic_t zc_level_d zc_pmos_g}
+    local_riser zcb [expr {$dev(zcMI1N,x) + 0.78}] {zc_logic_t zc_level_d zc_pmos_g}
 }
 
 proc draw_loop {x0} {
@@ -807,11 +886,11 @@ set latch_nets {
 # The nmos row sits half a pitch right of the pmos row, so that the stubs of
 # both rows can share the middle channel.
 proc draw_latch {x0} {
-    global latch_sizes latch_nets track_pitch cursor
+    global dev through latch_sizes latch_nets track_pitch cursor
 
-    set bottom {VSS arm_n arm_q hit_n hit_w hit_q arm_b ARM hit_b HIT}
-    set middle {VDDD arm_x arm_n arm_y arm_q hit_z hit_n hit_y hit_q arm_b ARM hit_b HIT ARMT CLR ZCO}
-    set top {ARMT arm_q CLR arm_n ZCO hit_q hit_n arm_b hit_b}
+    set bottom {VSS arm_n arm_q arm_b ARM HIT hit_w hit_q hit_n|hit_b}
+    set middle {ARMT|ZCO hit_q CLR arm_q arm_n|hit_n arm_b ARM|hit_b VDDD HIT arm_x|hit_z arm_y|hit_y}
+    set top {hit_n|ZCO|hit_b arm_b hit_q ARMT arm_q CLR arm_n}
 
     channel_here latch_bottom $bottom
     set ring_n1 [expr {$cursor + 0.3}]
@@ -841,6 +920,14 @@ proc draw_latch {x0} {
     }
     set x1 [expr {$x + 0.5}]
 
+    # ZCO comes straight across on its track in the level stage's channel, and
+    # the hit latch's own nets rise over their devices
+    local_riser ZCO [expr {$dev(latchMH1P,x) + 0.35}] {zc_level_d latch_middle latch_top}
+    lappend through zc_level_d,ZCO
+    local_riser hit_n [expr {$dev(latchMH3P,x) + 1.1}] {latch_bottom latch_middle latch_top}
+    local_riser hit_q [expr {$dev(latchMH5P,x) + 2.1}] {latch_bottom latch_middle latch_top}
+    local_riser hit_b [expr {$dev(latchMD2P,x) - 0.4}] {latch_bottom latch_middle latch_top}
+
     ptap_ring $x0 $ring_n1 $x1 $ring_n2
     ntap_ring $x0 $ring_p1 $x1 $ring_p2
     tie_ring [list $x0 $ring_n1] latch_bottom VSS
@@ -850,7 +937,7 @@ proc draw_latch {x0} {
 # Every net with tracks in more than one channel gets one met4 riser in the
 # field. The shielded nets come first, each between VSS risers.
 proc riser_field {x0 columns order} {
-    global span chan chan_column
+    global span chan chan_column local_nets
     set where {}
     foreach key [array names chan] {
         lassign [split $key ,] ch net
@@ -866,7 +953,7 @@ proc riser_field {x0 columns order} {
     }
     set nets $order
     foreach net [lsort [dict keys $where]] {
-        if {$net ni $nets && [llength [dict get $where $net]] > 1} {
+        if {$net ni $nets && $net ni $local_nets && [llength [dict get $where $net]] > 1} {
             lappend nets $net
         }
     }
@@ -902,7 +989,7 @@ set column bridge
 set scope zc
 set renamed {IB IB_ZC}
 set cursor -12.0
-channel_here bridge {VSS SHOUT VSS VBL VSS ZREF VSS VDDA ARM ZCO IB p1_sense n1_sense}
+channel_here bridge {VSS SHOUT VSS VBL VSS ZREF VSS VDDA ARM IB p1_sense n1_sense}
 
 set column loop
 set cursor 0
