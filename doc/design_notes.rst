@@ -121,6 +121,69 @@ Arming comparator slow, offset, and pushing VTH
    kickback lifted VTH by 12 mV just before the peak, so pulses 6 mV over the threshold did not
    arm. Half-width neutralising devices and a 1.8 pF capacitor from VTH to VBL leave 1.6 mV.
 
+Zero-crossing reference loop
+----------------------------
+
+Integrator offset from its output mirror
+   A plain NMOS output mirror in the slow integrator, with 0.33 V and 0.9 V on its two drains,
+   gained 7%, which is 3 mV at the integrator input and 0.33 mV at the comparator input. The
+   mirror is now cascoded and its output drain held at the diode's level, which leaves at most
+   0.015 mV at tt.
+
+Integrator gates slowing the comparator
+   The integrator's input gates on p1 and n1 added 1 ns to the comparator's delay and pushed its
+   change between 1.0 and 2.6 mV/ns ramps to 0.55 ns. A 200 kohm isolating resistor made it worse,
+   because the kit's resistor model puts half of its body capacitance on each end. Sense switches
+   now open while ARM is high, and the integrator holds the input it last saw.
+
+Trip point half the hysteresis below the reference
+   The second-stage pair at four times its area raised the hysteresis to 0.78 mV and the delay
+   change to 0.50 to 0.57 ns, mostly because a falling input tripped half the hysteresis below
+   ZREF. The b2 side of the pair is 5.6% wider, which centres the falling trip on ZREF and brings
+   the delay change to 0.26 to 0.30 ns.
+
+Fast trim overshoot and its turn-off charge
+   Gating the fast integrator's tail, or clamping its mirrors, left the mirrors 0.3 us to come up,
+   and the trim overshot by 7 mV. The fast integrator now runs all the time and FAST switches only
+   its output, through a T switch whose middle node rests on VBL, with a half-size dummy. Switches
+   in the mirror sources had dumped 0.6 mV onto ZREF at turn-off, and the T switch leaves at most
+   0.11 mV, which the slow loop removes.
+
+Fast integrator settling point
+   The fast integrator settled 0.35 mV off, because its two PMOS outputs saw drains at 0.9 V and
+   1.33 V. A wide NMOS mirror puts its cascode diode near ZREF and removes it.
+
+Core layout
+-----------
+
+Resistors extracted as generic poly
+   Magic's full-rules DRC style also switches its GDS output style, which dropped the high-value
+   poly marker, so the resistors came back from extraction as res_generic_po. The script writes
+   the GDS before it runs the DRC.
+
+Straps of two rows shorting in one channel
+   Connections from the row above and the row below shared one routing channel and shorted most of
+   the latch's nets. Gates now leave each row upwards and sources and drains downwards, each row
+   side has its own channel, and the latch's NMOS row is shifted half a pitch.
+
+Shield tracks that were never drawn
+   Naming VSS twice in a channel overwrote the first entry, so the shields beside SHOUT, VBL, VTH
+   and ZREF were missing. It showed up as 1.7 fF from ZREF to the comparator's buffer node.
+   Repeated names now become full-width shield tracks joined to VSS.
+
+Extracted comparator three times slower than its schematic
+   The first drawn core gave its edge 14.2 ns after a 1.0 mV/ns crossing, against 4.3 ns on the
+   schematic, and 12.5 against 3.9 ns at 2.6 mV/ns, so the walk on the extracted channel was
+   1.45 ns at tt. Loading the schematic with the extracted capacitances showed where it went. The
+   level stage's nodes carried 42 to 54 fF each of long channel tracks, and cmp, which 10 uA must
+   slew by about 0.9 V, alone cost 2.4 ns. cmp also ran beside zcb, its own inverter's output
+   (7.3 fF, multiplied by that inverter's gain), and a2 and b2 ran side by side (19 fF across the
+   cross-coupled pair). The fast nets now have their own short risers over their devices, with VSS
+   or a supply between nets that swing against each other, and the level stage runs 30 uA a
+   branch. The wiring on p1, n1, a2, b2, pa, pb, nmir, cmp and zcb fell to 10 to 32 fF, a2 to b2
+   to 1.5 fF, and the extracted delay to 6.0 and 5.6 ns (4.1 and 3.7 ns on the schematic). The
+   rest is mostly the devices' own contacts and first metal.
+
 Channel and benches
 -------------------
 
