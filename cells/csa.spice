@@ -39,12 +39,15 @@ XML NP VBP VDDA VDDA sky130_fd_pr__pfet_01v8 W=35 L=1 nf=7 ad=5.8 as=5.8 pd=42.3
 
 * feedback, 250 fF and the continuous reset
 XCF CSA_OUT IN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-* Mf runs in weak inversion. At rest it passes about 14 nA forward, as fitted to the shifts below (a
-* copy with 0.3 V across passes 16 to 20 nA over the corners), and since its
-* source is CSA_OUT the current grows as CSA_OUT falls: a slow leakage ramp moved
-* CSA_OUT 16 mV at 10 nA, 27 mV at 20 nA and 36 mV at 30 nA, at tt, ss_cold and
-* ff_hot alike. Its small gate keeps the VRST node fast at power-up.
-XMF IN VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Mf runs in weak inversion, and since its source is CSA_OUT its current grows
+* as CSA_OUT falls: a slow leakage ramp moved CSA_OUT 13 to 15 mV at 10 nA, 24 to 27 mV
+* at 20 nA and 32 to 36 mV at 30 nA over tt, ss_cold and ff_hot.
+* Mf and the ten Mz are 1 um / 4 um, four times the area of the VRST replicas at
+* the same W/L. A threshold mismatch between Mf and the Mz bank leaves a
+* pole-zero error that grows faster than the charge, because of that exponential,
+* and moves the crossing with amplitude by about 0.08 ns per mV at tt. At
+* 0.5 um / 2 um the mismatch was 5.5 mV sigma and walked the edge by up to 1 ns.
+XMF IN VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * pole-zero network, ten copies of Cf and of Mf
 XCPZ0 CSA_OUT PZ sky130_fd_pr__cap_mim_m3_1 W=11 L=11
@@ -57,16 +60,16 @@ XCPZ6 CSA_OUT PZ sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCPZ7 CSA_OUT PZ sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCPZ8 CSA_OUT PZ sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 XCPZ9 CSA_OUT PZ sky130_fd_pr__cap_mim_m3_1 W=11 L=11
-XMZ0 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZ1 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZ2 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZ3 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZ4 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZ5 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZ6 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZ7 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZ8 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMZ9 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMZ0 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ1 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ2 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ3 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ4 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ5 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ6 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ7 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ8 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMZ9 PZ VRST CSA_OUT VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up switch, about 90 kohm when closed
 * Its zero with Cf stays below the follower loop's crossover, and the long
