@@ -24,8 +24,23 @@ Reset current written from the sizing, not from the circuit
    ramp into the preamplifier (a development deck, tt, ss_cold and ff_hot) moved CSA_OUT 16 mV at
    10 nA, 27 mV at 20 nA and 36 mV at 30 nA, which fits a forward current of about 14 nA at rest.
    There is no hard limit, because Mf's source is CSA_OUT and its current grows as CSA_OUT falls,
-   so the size stays and the comment now gives these figures. The start-up bench runs its
-   leakage cases at 10 nA.
+   so the size stayed and the comment gave these figures. Mf was later made larger for matching
+   (below), and the same ramp then gave 13 to 15 mV at 10 nA, 24 to 27 mV at 20 nA and 32 to
+   36 mV at 30 nA over tt, ss_cold and ff_hot. The start-up bench runs its leakage cases at
+   10 nA.
+
+Pole-zero mismatch walks the crossing
+   With the comparator's offsets removed by the reference loop, the walk over 30 mismatch samples
+   still reached 1.02 ns, and in the four worst samples SHOUT's own zero crossing moved about
+   1 ns between 60 k and 130 k electrons. No op-amp node railed. At 130 k CSA_OUT falls about
+   59 mV, and Mf, whose source is CSA_OUT, then carries about 63 nA against 21 nA at 60 k, so the
+   reset acts on the shaping time scale. If the Mz bank is exactly ten copies of Mf the pole-zero
+   network still cancels, but a threshold mismatch between Mf and the bank (5.5 mV sigma at
+   0.5 um / 2 um) leaves an error current that grows faster than the charge. Shifting Mf's
+   threshold by 5 mV on nominal devices moved the crossing by 0.50 ns between 60 k and 130 k
+   (about 0.08 ns per mV). Mf and the ten Mz are now 1 um / 4 um, four times the area at the same
+   W/L, so the reset strength is unchanged, and the worst of the same 30 samples fell to 0.51 ns
+   with the core's schematic.
 
 Reset gate slow at power-up
    200 nA into 5 pF and twenty-one 1 um / 4 um gates brought VRST up only about 30 us after the

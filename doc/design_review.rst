@@ -129,8 +129,10 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
    * - R16
      - Mf passes about 13 nA at rest, not the 20 nA of its comment.
      - comment wrong
-     - Measured: CSA_OUT moves 16 mV at 10 nA, 27 mV at 20 nA and 36 mV at 30 nA at every corner,
-       since Mf's source follows CSA_OUT. The size stays and the comment gives these figures.
+     - Measured with a slow leakage ramp: Mf's source follows CSA_OUT, so its current grows as
+       CSA_OUT falls and never limits. Mf and Mz are now 1 um / 4 um for matching (design notes,
+       "Pole-zero mismatch walks the crossing"), and CSA_OUT moves 13 to 15 mV at 10 nA and 32 to
+       36 mV at 30 nA at every corner. The comment gives these figures.
      - ``startup`` leakage cases
    * - R17
      - ``channel_edges`` judged noise only after 18 us, past the trrandom source's onset.
