@@ -168,6 +168,19 @@ Fast integrator settling point
    The fast integrator settled 0.35 mV off, because its two PMOS outputs saw drains at 0.9 V and
    1.33 V. A wide NMOS mirror puts its cascode diode near ZREF and removes it.
 
+Walk over mismatch still over 0.8 ns in a few samples
+   The project row walk_mismatch asks for at most 0.8 ns of walk from 60 k to 130 k electrons in
+   every one of 30 fixed-seed samples at tt. Three changes were made for it: the reference loop
+   (worst sample 2.2 ns before, 1.02 ns after, with the core's schematic), Mf and Mz at
+   1 um / 4 um ("Pole-zero mismatch walks the crossing", 0.51 ns with the schematic core), and the
+   core's fast nets re-routed ("Extracted comparator three times slower than its schematic"). On
+   the extracted core the walk deck then gave a worst sample of 0.818 ns at tt (2 of 30 over
+   0.8 ns, median 0.45 ns), 0.882 ns at ss_cold (4 of 30) and 0.685 ns at ff_hot (none), outside
+   CI. The row stays in the pending list with this figure. What is left is the comparator's delay
+   against ramp slope on the extracted core (0.47 ns between 1.0 and 2.6 mV/ns at tt, against
+   0.38 ns on the schematic) and its residual offset after the loop (0.38 mV sigma at tt), which
+   costs about 0.45 ns per mV. Either one halved would bring the worst sample under 0.8 ns.
+
 Core layout
 -----------
 

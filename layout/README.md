@@ -116,5 +116,4 @@ Delay from the crossing to HIT for a falling ramp through the reference, in ns:
 
 What is left between the two rows is the wiring capacitance of the fast nets listed above,
 including the devices' own contacts and met1. With those capacitors taken out of the extracted
-netlist the delay at tt is 3.9 ns. The walk row on the channel with this core gives 0.39 ns at tt, 0.45 ns at
-ss_cold and 0.34 ns at ff_hot.
+netlist the delay at tt is 3.9 ns. The channel's walk with this core is in the project's README.
