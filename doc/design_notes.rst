@@ -179,7 +179,7 @@ Walk over mismatch still over 0.8 ns in a few samples
    CI. The row stays in the pending list with this figure. What is left is the comparator's delay
    against ramp slope on the extracted core (0.47 ns between 1.0 and 2.6 mV/ns at tt, against
    0.38 ns on the schematic) and its residual offset after the loop (0.38 mV sigma at tt), which
-   costs about 0.45 ns per mV. Either one halved would bring the worst sample under 0.8 ns.
+   costs about 0.45 ns per mV.
 
 Core layout
 -----------
