@@ -9,13 +9,14 @@ RINJ inj_src inj 50
 VRSTA rsta_src 0 0
 RRSTA rsta_src rsta 50
 
-* CLR: high for the operating point; during the overload's lobes; and 400 ns after each photopeak
+* CLR: high for the operating point; during the overload's lobes; and 190 ns after each photopeak,
+* about 25 ns after its edge, as the logic gives it
 VCLR clr_src 0 PWL(0 {vddd} 0.5u {vddd} 0.5005u 0
-+ 2.4u 0 2.4005u {vddd} 2.42u {vddd} 2.4205u 0
++ 2.19u 0 2.1905u {vddd} 2.21u {vddd} 2.2105u 0
 + 5u 0 5.0005u {vddd} 8u {vddd} 8.0005u 0
-+ 15.4u 0 15.4005u {vddd} 15.42u {vddd} 15.4205u 0
-+ 25.4u 0 25.4005u {vddd} 25.42u {vddd} 25.4205u 0
-+ 45.4u 0 45.4005u {vddd} 45.42u {vddd} 45.4205u 0)
++ 15.19u 0 15.1905u {vddd} 15.21u {vddd} 15.2105u 0
++ 25.19u 0 25.1905u {vddd} 25.21u {vddd} 25.2105u 0
++ 45.19u 0 45.1905u {vddd} 45.21u {vddd} 45.2105u 0)
 RCLR clr_src clr 50
 
 XREF in detector_pulse t0=2u ne=115000

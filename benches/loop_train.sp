@@ -10,9 +10,10 @@ RINJ inj_src inj 50
 VRSTA rsta_src 0 0
 RRSTA rsta_src rsta 50
 
-* CLR high for the operating point, then a 20 ns pulse 400 ns after each event
+* CLR high for the operating point, then a 20 ns pulse 190 ns after each event, about 25 ns after
+* the edge, as the logic gives it
 VCLR clr_hold 0 PWL(0 {vddd} 0.5u {vddd} 0.5005u 0)
-VCLR_EVENTS clr_src clr_hold PULSE(0 {vddd} 2.4u 0.5n 0.5n 20n 10u)
+VCLR_EVENTS clr_src clr_hold PULSE(0 {vddd} 2.19u 0.5n 0.5n 20n 10u)
 RCLR clr_src clr 50
 
 .subckt train_event IN k=0

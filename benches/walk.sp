@@ -1,6 +1,7 @@
 HERON timing edges from 60 k to 130 k electrons: walk, and one edge per event at its crossing
-* The channel runs alone, with CLR from the bench 400 ns after each event, as the logic would give
-* it after the edge. The operating point settles the ZREF loop, so no start-up sequence is needed.
+* The channel runs alone, with CLR from the bench 400 ns after each event starts, which is later
+* than the logic gives it (2 to 3 clocks after the edge). The operating point settles the ZREF
+* loop, so no start-up sequence is needed.
 .include $ROOT/benches/include/harness.spice
 XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=10
 XLOOP zpre zfast loop_pins
