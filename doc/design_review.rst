@@ -125,7 +125,8 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - The comparator's reference is ZREF, held by a slow offset-cancelling loop on its first
        stage's output.
      - ``walk_mismatch``, a project row: walk over 30 fixed-seed samples, at most 0.8 ns in every
-       sample
+       sample. Worst 0.818 ns on the extracted core after three attempts, so it is listed in
+       ``signoff/pending``
    * - R16
      - Mf passes about 13 nA at rest, not the 20 nA of its comment.
      - comment wrong

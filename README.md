@@ -56,24 +56,50 @@ otherwise, and the worst corner is given.
 The model, the production test on it, the logic's own bench and its OpenROAD flow are not built
 yet. They, and every other open item, are listed in `signoff/pending`.
 
-A pile-up sweep (`make pileup`, tt, schematic) stepped a second photopeak event from 10 ns before
-to 2 ns after the first one's crossing, 1 ns at a time. Every pair gave two edges, each held 22 to
-27 ns until CLR.
+### Outside CI
 
-`make crossings` ran the short benches of every block once, outside CI, at the crossings of the
-specification's ranges (ss at 70 C and 1.71 V, ff at 0 C and 1.89 V, ff at 70 C and 1.71 V, and
-passives against transistors at ss 0 C and ff 70 C), on the schematic, with the circuits of commit
-21d9838.
-Every row held there (ENC 831 to 961 e, gain 13.7 to 16.0 mV/fC, jitter 0.79 to 0.98 ns, walk 0.06
-to 0.28 ns, LSB 3.25 to 4.83 mV, phase margins at least 61 degrees, function and start-up 0
-errors), except the peaking time, which the specification holds at tt only. It is 30.6 to 47.2 ns
-there, 47.2 ns at ss 70 C and at ff 70 C with high passives. The zero-crossing comparator's delay
-change between 1.0 and 2.6 mV/ns ramps, which is not a row, reached 0.50 ns at ss 0 C with low
-passives.
+These runs used the circuits and the drawn core of commit beef1b8, before the arming comparator's
+routing was reworked. Those marked extracted simulate the core from its layout.
+
+Mismatch at the other corners (`signoff sim ... --corner ss_cold,ff_hot --samples 30`). The
+zero-crossing comparator alone (schematic) has an untrimmed offset sigma of 0.96 mV at ss_cold and
+1.04 mV at ff_hot, and a residual with the ZREF loop on of 0.33 and 0.47 mV. The threshold LSB is
+3.50 to 4.42 mV, the DNL at most 0.13 LSB, and every sample is monotonic. The walk deck
+(extracted) gives no edge error in any of its 90 samples at tt, ss_cold and ff_hot. Its walk is
+at most 0.818 ns at tt, 0.882 ns at ss_cold and 0.685 ns at ff_hot, with 2, 4 and 0 samples over
+0.8 ns, so the project row walk_mismatch stays in `signoff/pending` (design notes, "Walk over
+mismatch still over 0.8 ns in a few samples").
+
+The ZREF loop under load (`make loop-shift`, tt, extracted). In a train of 130 k-electron events
+at 100 k events a second, ZREF moved up to 1.74 mV against the SHOUT baseline and the 130 k edge
+came 0.84 ns earlier after 16 events. After a 2 M-electron overload, which rails LP_OUT, ZREF was
+0.13, 0.33 and 0.69 mV off at 10, 20 and 40 us. A control run with one photopeak event and no
+overload drifted the same way (0.14, 0.33 and 0.68 mV), and one with no event at all stayed within
+1 uV until 15 us, then drifted 0.12 mV by 25 us and 0.42 mV by 45 us. So these figures hold a slow departure of the loop
+from its operating point as well as the events' own share, and the shift is listed in
+`signoff/pending` until it is understood.
+
+A pile-up sweep (`make pileup`, tt, extracted) stepped a second photopeak event from 10 ns before
+to 2 ns after the first one's crossing, 1 ns at a time. With 10 ns between them the two events
+gave one edge, and every later pair gave two. Each edge was held 26.5 to 31.8 ns until CLR, with
+no error.
+
+`make crossings` ran the short benches once at the crossings of the specification's ranges (ss
+at 70 C and 1.71 V, ff at 0 C and 1.89 V, ff at 70 C and 1.71 V, and passives against
+transistors at ss 0 C and ff 70 C), extracted. ENC was 833 to 957 e, gain 13.9 to 16.4 mV/fC,
+jitter 0.80 to 0.95 ns, walk 0.18 to 0.60 ns, LSB 3.25 to 4.83 mV, every phase margin at least
+58.7 degrees (the ZREF loop's, slow, at ff 0 C), start-up 0 errors, and the zero-crossing
+comparator's delay change 0.27 to 0.37 ns. The peaking time, which the specification holds at tt
+only, was 47.2 ns at ss 70 C and at ff 70 C with high passives. CROSSINGS_FUNCTION
 
 ![Shaped pulses](doc/shout_pulses.png)
 
-The figure comes from `make plots` (schematic, tt).
+The figure comes from `make plots` (tt; the shaper chain from its schematic, the core on SHOUT from its layout).
+
+![Core layout](doc/core_layout.png)
+
+The drawn core, 194 by 190 um, from `make layout-png`. `layout/README.md` describes its floor plan,
+routing and matching.
 
 ## Using it
 
