@@ -467,55 +467,86 @@ set arm_sizes {
 }
 set arm_res_length 16.5
 
-proc arm_spec {name size type} {
+proc arm_spec {name size type {centre ""}} {
     global arm_sizes
-    return [list $name $type {*}[dict get $arm_sizes $size]]
+    return [list $name $type {*}[dict get $arm_sizes $size] {*}$centre]
 }
 
 proc draw_arm {x0} {
-    global arm_res_length
+    global dev arm_res_length
     set n nfet_01v8
     set lvt nfet_01v8_lvt
     set p pfet_01v8
 
-    channel_here arm_bias_sd {VSS IB tail1 tail2 pp pn nmir cmp armb ARMT}
+    # bias and both tails, every terminal down
+    channel_here arm_bias_sd {VSS IB tail1 tail2}
     set ring [mos_row $x0 [list \
-        [arm_spec armMB MB $n] [arm_spec armMT1 MT1 $n] [arm_spec armMT2 MT2 $n] \
-        [arm_spec armM2P M2 $n] [arm_spec armM2N M2 $n] [arm_spec armM5A M5 $n] \
-        [arm_spec armM5B M5 $n] [arm_spec armMI1N MI1N $n] [arm_spec armMI2N MI2N $n]]]
+        [arm_spec armMB MB $n] [arm_spec armMT1 MT1 $n] [arm_spec armMT2 MT2 $n]]]
     tie_ring $ring arm_bias_sd VSS
-    channel_here arm_bias_g {VSS p1 n1 VSS IB nmir cmp armb}
     wire arm_bias_sd {
-        armMB {d IB s VSS} armMT1 {d tail1 s VSS} armMT2 {d tail2 s VSS}
-        armM2P {d pp s tail2} armM2N {d pn s tail2} armM5A {d nmir s VSS}
-        armM5B {d cmp s VSS} armMI1N {d armb s VSS} armMI2N {d ARMT s VSS}
-    }
-    wire arm_bias_g {
-        armMB {g IB} armMT1 {g IB} armMT2 {g IB} armM2P {g n1} armM2N {g p1}
-        armM5A {g nmir} armM5B {g nmir} armMI1N {g cmp} armMI2N {g armb}
+        armMB {d IB s VSS g IB} armMT1 {d tail1 s VSS g IB} armMT2 {d tail2 s VSS g IB}
     }
 
-    # input pair: ABBA with the neutralization devices in the middle
-    channel_here arm_pair_sd {VSS tail1 VSS p1 n1 VSS}
-    set ring [mos_row $x0 [list \
+    # The second stage sits under the input pair: its pmos row with gates
+    # down, then its nmos row upside down over it, each nmos drain on the same
+    # column as its pmos partner's, so both rows' drains meet in one channel.
+    set pair [list \
         [arm_spec armD1 M1 $lvt] [arm_spec armM1P1 M1 $lvt] [arm_spec armM1N1 M1 $lvt] \
         [arm_spec armMCN M1 $lvt] [arm_spec armMCP M1 $lvt] \
-        [arm_spec armM1N2 M1 $lvt] [arm_spec armM1P2 M1 $lvt] [arm_spec armD2 M1 $lvt]]]
+        [arm_spec armM1N2 M1 $lvt] [arm_spec armM1P2 M1 $lvt] [arm_spec armD2 M1 $lvt]]
+    lassign [row_centres $x0 $pair] - - - xcn xcp
+    set x2n $xcn
+    set x2p $xcp
+    set x4n [expr {$x2n - 3.25}]
+    set x4p [expr {$x2p + 2.3}]
+    set xi1 [expr {$x4p + 3.2}]
+    set xi2 [expr {$xi1 + 1.6}]
+
+    channel_here arm_pmos_g {VDDA pn|pp|cmp VDDA armb}
+    set ring [mos_row $x0 [list \
+        [arm_spec armM4N M4 $p $x4n] [arm_spec armM3N M3 $p [expr {$x2n - 0.25}]] \
+        [arm_spec armM3P M3 $p [expr {$x2p - 0.25}]] [arm_spec armM4P M4 $p $x4p] \
+        [arm_spec armMI1P MI1P $p $xi1] [arm_spec armMI2P MI2P $p $xi2]]]
+    tie_ring $ring arm_pmos_g VDDA
+    wire arm_pmos_g {
+        armM3P {g pp} armM3N {g pn} armM4P {g pp} armM4N {g pn} armMI1P {g cmp} armMI2P {g armb}
+    }
+
+    # pmos-only nets lie below the shared drains and nmos-only nets above them
+    channel_here arm_stage_d {VDDA ARMT VDDA pn|pp|cmp|armb VSS nmir VSS tail2}
+    set ring [mos_row $x0 [list \
+        [arm_spec armM5A M5 $n [expr {$x4n + 0.645}]] [arm_spec armM2N M2 $n $x2n] \
+        [arm_spec armM2P M2 $n $x2p] [arm_spec armM5B M5 $n [expr {$x4p + 0.645}]] \
+        [arm_spec armMI1N MI1N $n $xi1] [arm_spec armMI2N MI2N $n $xi2]]]
+    tie_ring $ring arm_stage_d VSS
+    wire arm_stage_d {
+        armM3P {d pp s VDDA} armM3N {d pn s VDDA} armM4P {d VDDA s cmp} armM4N {d VDDA s nmir}
+        armMI1P {d armb s VDDA} armMI2P {d ARMT s VDDA}
+        armM2P {d pp s tail2} armM2N {d pn s tail2} armM5A {d nmir s VSS g nmir}
+        armM5B {d cmp s VSS g nmir} armMI1N {d armb s VSS} armMI2N {d ARMT s VSS}
+    }
+
+    # input pair: ABBA with the neutralization devices in the middle, each
+    # second-stage gate under the neutralization device of its own net
+    channel_here arm_pair_sd {cmp|armb VSS n1 VSS p1 VSS tail1}
+    set ring [mos_row $x0 $pair]
     tie_ring $ring arm_pair_sd VSS
     channel_here arm_pair_g {VSS SHOUT VSS VTH VSS}
     wire arm_pair_sd {
         armD1 {d VSS s VSS} armD2 {d VSS s VSS}
-        armM1P1 {d p1 s tail1} armM1P2 {d p1 s tail1} armM1N1 {d n1 s tail1} armM1N2 {d n1 s tail1}
+        armM1P1 {d tail1 s p1} armM1P2 {d tail1 s p1} armM1N1 {d tail1 s n1} armM1N2 {d tail1 s n1}
         armMCP {d n1 s n1} armMCN {d p1 s p1}
+        armM2P {g n1} armM2N {g p1} armMI1N {g cmp} armMI2N {g armb}
     }
     wire arm_pair_g {
         armD1 {g VSS} armD2 {g VSS} armM1P1 {g SHOUT} armM1P2 {g SHOUT} armMCP {g SHOUT}
         armM1N1 {g VTH} armM1N2 {g VTH} armMCN {g VTH}
     }
 
-    # loads, two segments a side, interdigitated
+    # loads, two segments a side, interdigitated, over the middle of the pair
+    set xm [expr {($xcn + $xcp) / 2.0}]
     channel_here arm_load_b {VSS n1 VDDA p1 VSS}
-    res_row $x0 0.35 $arm_res_length {armRD1 armR1P1 armR1N1 armR1N2 armR1P2 armRD2}
+    res_row [expr {$xm - 3.49}] 0.35 $arm_res_length {armRD1 armR1P1 armR1N1 armR1N2 armR1P2 armRD2}
     channel_here arm_load_t {VSS p_mid n_mid}
     wire arm_load_b {
         armRD1 {b VSS} armRD2 {b VSS} armR1P1 {b VDDA} armR1N1 {b VDDA} armR1P2 {b p1} armR1N2 {b n1}
@@ -524,20 +555,16 @@ proc draw_arm {x0} {
         armRD1 {t VSS} armRD2 {t VSS} armR1P1 {t p_mid} armR1P2 {t p_mid} armR1N1 {t n_mid} armR1N2 {t n_mid}
     }
 
-    # second stage mirrors and the output inverters, in one n-well
-    channel_here arm_pmos_sd {VDDA pp pn cmp nmir armb ARMT}
-    set ring [mos_row $x0 [list \
-        [arm_spec armM3P M3 $p] [arm_spec armM3N M3 $p] [arm_spec armM4P M4 $p] \
-        [arm_spec armM4N M4 $p] [arm_spec armMI1P MI1P $p] [arm_spec armMI2P MI2P $p]]]
-    tie_ring $ring arm_pmos_sd VDDA
-    channel_here arm_pmos_g {pp pn cmp armb}
-    wire arm_pmos_sd {
-        armM3P {d pp s VDDA} armM3N {d pn s VDDA} armM4P {d cmp s VDDA} armM4N {d nmir s VDDA}
-        armMI1P {d armb s VDDA} armMI2P {d ARMT s VDDA}
-    }
-    wire arm_pmos_g {
-        armM3P {g pp} armM3N {g pn} armM4P {g pp} armM4N {g pn} armMI1P {g cmp} armMI2P {g armb}
-    }
+    # local risers, a VSS riser between p1 and n1
+    local_riser p1 [expr {$xm - 0.8}] {arm_pair_sd arm_load_b}
+    local_riser VSS $xm {arm_pair_sd arm_pair_g arm_load_b}
+    local_riser n1 [expr {$xm + 0.8}] {arm_pair_sd arm_load_b}
+    local_riser pn [expr {$x2n - 1.15}] {arm_pmos_g arm_stage_d}
+    local_riser pp [expr {$x2p + 0.65}] {arm_pmos_g arm_stage_d}
+    local_riser cmp [expr {$xi1 - 1.3}] {arm_pmos_g arm_stage_d arm_pair_sd}
+    local_riser armb [expr {$xi2 + 0.8}] {arm_pmos_g arm_stage_d arm_pair_sd}
+    local_riser tail1 [expr {$x0 + 1.0}] {arm_bias_sd arm_pair_sd}
+    local_riser tail2 [expr {$x0 + 1.8}] {arm_bias_sd arm_stage_d}
 }
 
 # zero-crossing comparator, SHOUT against the held reference ZREF
@@ -1005,6 +1032,9 @@ set renamed {IB IB_ARM}
 draw_arm $right_x
 set scope latch
 set renamed {}
+# Keep the latch rows where the level stage's ZCO track passes between their
+# channels.
+set cursor [expr {max($cursor, 92.6)}]
 draw_latch $right_x
 set scope core
 channel_here vth_cap {VSS VTH VSS VBL VSS}
