@@ -10,14 +10,14 @@ The picture shows n-well, diffusion, poly, li1, met1 to met4 and the MIM layer (
 
 ## Floor plan
 
-The core is about 194 by 190 um and has three columns of rows, each with a riser field on its
+The core is about 192 by 190 um and has three columns of rows, each with a riser field on its
 right-hand side (the arming column has its field on the left).
 
 | Column | Rows, from the bottom up |
 |---|---|
 | reference loop | slow and fast tail bias, slow integrator pair and mirror, fast integrator with its mirror, the T switch and the precharge switch, the PMOS of the slow tail reference, the slow loads, the fast loads with the inverters, the ZREF capacitor (38.7 um) |
 | zero-crossing comparator | bias mirror and tails, input pair, loads of both stages with the loop's sense switches between them and the Widlar degeneration, second-stage pair with the latch pair and hold steering, the level stage's NMOS row, then its PMOS row (mirrors and buffer) beside the enable inverters |
-| arming comparator and latches | bias and second stage, input pair, loads, PMOS, then the arming and hit latches and the VTH capacitor |
+| arming comparator and latches | bias and both tails, the second stage's PMOS row and its NMOS row, input pair, loads, then the arming and hit latches and the VTH capacitor |
 
 The bridge channel under all three columns joins the nets that pass between them (SHOUT,
 VBL, ZREF, ARM, IB_ZC, the sense nodes and the supplies).
@@ -53,8 +53,32 @@ neighbouring tracks, and a VSS or supply track runs between them.
 In the level stage's drain channel a stub rises from an NMOS drain and another drops from a
 PMOS drain at nearly the same x. Nets that only the NMOS reach lie below the shared nets, and
 nets that only the PMOS reach lie above them, so two such stubs never overlap. On multi-finger
-devices the fast node takes the inner diffusions (input pair, second-stage pair, level-stage
-mirrors), which keeps its drain area and metal small.
+devices the fast node takes the inner diffusions (both input pairs, the second-stage pair,
+the level-stage mirrors and the arming comparator's M4), which keeps its drain area and metal
+small.
+
+The arming comparator is built the same way. Its second stage sits between the bias row and
+the input pair, with the PMOS row (gates down) under the NMOS row, and each NMOS drain is placed
+on the same column as the drain of its PMOS partner (M2P over M3P, M5B over M4P, and so on), so
+the drains of both rows meet in one channel and most drain tracks are one or two microns long.
+The PMOS row is the lower one here, so VDDA lies below the shared drains and VSS, nmir and
+tail2 above them. Nets that swing against each other either share one track height at
+separate x (pp and pn, cmp and armb) or have a VSS or VDDA track between them. M2N
+and M2P sit under the neutralization devices of their own gate nets, which puts their gates
+right under the p1 and n1 tracks of the pair's channel. Only ARMT still goes to the field,
+because the arming latch is at the top of the column. Before this rework the second stage was
+spread over the bias row and the PMOS row with every net on a field riser, which gave cmp,
+armb, pp, pn and nmir 32 to 51 fF each and 19 fF from cmp to armb, and the extracted core
+needed 6 to 8 mV of overdrive to arm where the schematic needs 3 mV.
+
+| Net | Where it runs |
+|---|---|
+| p1, n1 | pair channel under the input pair, then risers over the middle of the pair, with a VSS riser between them, to the loads above the pair |
+| pp, pn | one short track each in the drain channel, and a riser beside M3 down to the PMOS gates |
+| cmp, armb | drain channel, with risers beside the inverters down to the PMOS gates and up to the NMOS gates in the pair channel |
+| nmir | drain channel only, since the M5 gates are brought down to it as well |
+| ARMT | drain channel, next to a VDDA track and away from the other drains, to the field |
+| tail1, tail2 | risers at the left edge of the column from the bias row |
 
 The script keeps every strap it draws and checks that no two nets come closer than the
 layer's spacing, which catches a routing slip before LVS does.
@@ -91,10 +115,11 @@ netlist (`signoff extract signoff/core.toml core`).
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS | match |
-| Area | 36,872 um2 (194 by 190 um) |
-| Extracted wiring capacitance, all nets | 2.41 pF |
-| Wiring capacitance of SHOUT, VTH and ZREF | 71, 128 and 249 fF |
-| Zero-crossing offset sigma (core_offset, 30 samples at tt, ZREF held on VBL) | 0.93 mV |
+| Area | 36,630 um2 (192 by 190 um) |
+| Extracted wiring capacitance, all nets | 2.31 pF |
+| Wiring capacitance of SHOUT, VTH and ZREF | 74, 125 and 249 fF |
+| Zero-crossing offset sigma (core_offset, 30 samples at tt, ZREF held on VBL) | 1.16 mV |
+| The same with 100 samples | 0.98 mV |
 
 The capacitances of VTH and ZREF include the fringe of their MIM plates.
 
@@ -117,3 +142,23 @@ Delay from the crossing to HIT for a falling ramp through the reference, in ns:
 What is left between the two rows is the wiring capacitance of the fast nets listed above,
 including the devices' own contacts and met1. With those capacitors taken out of the extracted
 netlist the delay at tt is 3.9 ns. The channel's walk with this core is in the project's README.
+
+Wiring capacitance of the arming comparator's nets, in fF:
+
+| p1 | n1 | pp | pn | cmp | nmir | armb | ARMT | tail1 | tail2 |
+|---|---|---|---|---|---|---|---|---|---|
+| 22 | 21 | 8 | 8 | 9 | 8 | 8 | 36 | 35 | 16 |
+
+The largest couplings between them are tail1 to tail2 (4.6 fF), p1 and n1 to tail1 (3.9 fF
+each), p1 to n1 (2.1 fF) and cmp to armb (1.1 fF). The 30-sample offset sigma moved from 0.93
+to 1.16 mV with this layout although the zero-crossing comparator is unchanged. We take it as
+the spread of a 30-sample estimate, because 100 samples give 0.98 mV.
+
+Smallest overdrive under the peak that arms the core, in mV, for a 60 k-electron-like SHOUT
+pulse of 85 mV peak with VTH fed through 40 kohm. Steps of 0.25 mV were run between 3 and
+4 mV on the extracted netlist, and steps of 1 mV on the schematic.
+
+| Netlist | tt | ff_hot | ss_cold |
+|---|---|---|---|
+| schematic | 3 | 3 | 3 |
+| extracted | 3.25 | 3.5 | 3.25 |
