@@ -212,6 +212,16 @@ Extracted comparator three times slower than its schematic
    to 1.5 fF, and the extracted delay to 6.0 and 5.6 ns (4.1 and 3.7 ns on the schematic). The
    rest is mostly the devices' own contacts and first metal.
 
+Drawn arming comparator needing twice the overdrive
+   With the core drawn, the function bench's 60 k event at the code just under its peak (4.5 to
+   5.1 mV of peak overdrive) no longer armed at tt and ff_hot. A core deck with a 60 k-like pulse
+   showed the schematic arming from 3 mV of overdrive and the extracted core from 6 mV at tt and
+   8 mV at ff_hot. The second stage's nets ran on long neighbouring tracks to the shared riser
+   field, with 32 to 51 fF each, and cmp coupled 19 fF to armb, the inverter it drives. The second
+   stage's PMOS and NMOS rows now face one drain channel with partner drains on shared columns,
+   with local risers and quiet tracks between nets that swing against each other. The extracted
+   core arms from 3.25 to 3.5 mV at tt, ss_cold and ff_hot, with no change to the circuit.
+
 Channel and benches
 -------------------
 

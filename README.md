@@ -90,7 +90,11 @@ transistors at ss 0 C and ff 70 C), extracted. ENC was 833 to 957 e, gain 13.9 t
 jitter 0.80 to 0.95 ns, walk 0.18 to 0.60 ns, LSB 3.25 to 4.83 mV, every phase margin at least
 58.7 degrees (the ZREF loop's, slow, at ff 0 C), start-up 0 errors, and the zero-crossing
 comparator's delay change 0.27 to 0.37 ns. The peaking time, which the specification holds at tt
-only, was 47.2 ns at ss 70 C and at ff 70 C with high passives. CROSSINGS_FUNCTION
+only, was 47.2 ns at ss 70 C and at ff 70 C with high passives. The function bench then missed
+at ff 0 C, ff 70 C at 1.71 V and ss 0 C with low passives, where the 60 k event at the code just
+under its peak did not arm. After the arming comparator's routing was reworked (design notes,
+"Drawn arming comparator needing twice the overdrive"), channel_edges was run again at those
+three crossings and gave 0 errors.
 
 ![Shaped pulses](doc/shout_pulses.png)
 
