@@ -134,5 +134,6 @@ rising edge at 215 ns.
 Performance
 -----------
 
-The figures of every row of the specification, with the corner of the worst case and the run that
-made them, are in the results table of the README. All of them come from the schematic so far.
+The figures of every row of the specification, with the corner of the worst case, the run that
+made them and their source, are in the results table of the README. The drawn core is simulated
+from its extracted layout and the rest of the channel from its schematic.

@@ -30,28 +30,38 @@ the electronic timing jitter at the 511 keV photopeak (115 k electrons).
 
 ## Results
 
-Figures from `signoff run signoff/heron.toml` (the CI run of commit 21d9838), all on the schematic: the core is
-not drawn yet, so jitter and walk use the schematic core. Each row was run at tt (27 C, 1.8 V),
-ss_cold (0 C, 1.71 V, passives high) and ff_hot (70 C, 1.89 V, passives low) unless it says
-otherwise, and the worst corner is given.
+Figures from `signoff run` on both configurations in the CI run of commit d0817d4 (`.ci/run` on a
+clean clone: 15.7 minutes on 8 cores, 107.5 CPU-minutes). In `signoff/heron.toml` the drawn core
+is simulated from its extracted layout and the rest of the channel from its schematic, with
+estimated wire loads. Each row was run at tt (27 C, 1.8 V), ss_cold (0 C, 1.71 V, passives high)
+and ff_hot (70 C, 1.89 V, passives low) unless it says otherwise, and the worst corner is given.
 
-| Figure | Specification | Result | Worst at |
-|---|---|---|---|
-| ENC, 12 pF, detector noise excluded (.noise) | at most 1600 e (stretch 1100 e) | 754 to 958 e | ff_hot |
-| Gain at SHOUT, fast injected step | 12 to 18 mV/fC | 13.9 to 15.5 mV/fC | ss_cold |
-| Peaking time | 30 to 45 ns at tt | 38.2 ns | tt |
-| Jitter at 115 k electrons, estimate from .noise over the slope | at most 1.2 ns | 0.855 to 0.897 ns | ff_hot |
-| Walk, 60 k to 130 k electrons | at most 1.5 ns (stretch 0.8 ns) | 0.044 to 0.088 ns | ff_hot |
-| Zero-crossing comparator offset sigma, 30 samples at tt | at most 4 mV | 1.15 mV | tt |
-| Threshold LSB | 3 to 5 mV | 3.62 to 4.34 mV | ff_hot |
-| Threshold DNL, 30 samples at tt | at most 0.5 LSB | 0.12 LSB | tt |
-| Threshold monotonic, 30 samples at tt | every sample | every sample | |
-| Channel power at 1.8 V, tt | at most 5.5 mW | 4.74 mW | tt |
-| Event train with count read-out, tt | 0 errors | 0 | tt |
-| One edge per armed event, none from sub-threshold pulses or noise | 0 errors | 0 at every corner | |
-| Loop phase margin: preamplifier at 1 pF and 12 pF, low-pass, bandpass | at least 45 deg | 86, 62, 78 deg | ss_cold, ff_hot, ff_hot |
-| Power-up from 0 V, with and without 10 nA leakage | 0 errors | 0 | |
-| HIT edges over 30 mismatch samples at tt (project row) | 0 errors | 0 | |
+| Figure | Specification | Result | Worst at | Source |
+|---|---|---|---|---|
+| ENC, 12 pF, detector noise excluded (.noise) | at most 1600 e (stretch 1100 e) | 756 to 952 e | ff_hot | chain schematic |
+| Gain at SHOUT, fast injected step | 12 to 18 mV/fC | 14.2 to 15.8 mV/fC | ss_cold | chain schematic |
+| Peaking time | 30 to 45 ns at tt | 38.2 ns | tt | chain schematic |
+| Jitter at 115 k electrons, estimate from .noise over the slope | at most 1.2 ns | 0.836 to 0.894 ns | ff_hot | slope with the extracted core |
+| Walk, 60 k to 130 k electrons | at most 1.5 ns (stretch 0.8 ns) | 0.334 to 0.444 ns | ss_cold | extracted core |
+| Zero-crossing offset sigma, untrimmed, 30 samples at tt | at most 4 mV | 0.99 mV | tt | comparator schematic |
+| The same in the drawn core, at its ports (`core.toml`) | at most 4 mV | 1.16 mV | tt | extracted core |
+| Threshold LSB | 3 to 5 mV | 3.62 to 4.34 mV | ff_hot | schematic |
+| Threshold DNL, 30 samples at tt | at most 0.5 LSB | 0.12 LSB | tt | schematic |
+| Threshold monotonic, 30 samples at tt | every sample | every sample | | schematic |
+| Channel power at 1.8 V, tt | at most 5.5 mW | 4.88 mW | tt | extracted core |
+| Event train with count read-out, tt | 0 errors | 0 | tt | extracted core, logic in Icarus |
+| One edge per armed event, none from sub-threshold pulses or noise | 0 errors | 0 at every corner | | extracted core, logic in Icarus |
+| Loop phase margin: preamplifier at 1 pF and 12 pF, low-pass, bandpass | at least 45 deg | 90, 62, 78 deg | ss_cold, ff_hot, ff_hot | schematic |
+| Power-up from 0 V at codes 0 and 10, with and without 10 nA leakage, and a mid-run reset | 0 errors | 0 at every corner | | extracted core, logic in Icarus |
+| ZREF loop phase margin, slow and fast (project rows) | at least 45 deg | 60, 67 deg | ss_cold | comparator schematic |
+| One edge per event of the walk deck (project row) | 0 errors | 0 at every corner | | extracted core |
+| HIT edges over 30 mismatch samples at tt (project row) | 0 errors | 0 | | extracted core |
+| Walk over 30 mismatch samples at tt (project row) | at most 0.8 ns in every sample | 0.831 ns, 1 of 30 over | tt | extracted core; not met, listed |
+| Core DRC (KLayout deck and Magic's full rules) and LVS (`core.toml`) | 0 errors, match | 0 errors, match | | layout |
+
+With the ZREF loop on, the zero-crossing comparator's residual offset is 0.38 mV sigma over the same 30
+samples at tt (`zc_offset`, residual_mv, in the same run), against 0.99 mV untrimmed. The core is 192
+by 190 um.
 
 The model, the production test on it, the logic's own bench and its OpenROAD flow are not built
 yet. They, and every other open item, are listed in `signoff/pending`.
