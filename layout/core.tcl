@@ -467,10 +467,14 @@ set arm_sizes {
 }
 set arm_res_length 16.5
 
-proc arm_spec {name size type {centre ""}} {
-    global arm_sizes
-    return [list $name $type {*}[dict get $arm_sizes $size] {*}$centre]
+# a device for mos_row: its name, type, and the sizes of one entry of a size table, with an
+# optional centre
+proc sized {table name size type {centre ""}} {
+    upvar #0 $table sizes
+    return [list $name $type {*}[dict get $sizes $size] {*}$centre]
 }
+
+proc arm_spec {args} { sized arm_sizes {*}$args }
 
 proc draw_arm {x0} {
     global dev arm_res_length
@@ -626,15 +630,8 @@ set loop_sizes {
 }
 set zref_cap_size 38.7
 
-proc zc_spec {name size type {centre ""}} {
-    global zc_sizes
-    return [list $name $type {*}[dict get $zc_sizes $size] {*}$centre]
-}
-
-proc loop_spec {name size type} {
-    global loop_sizes
-    return [list $name $type {*}[dict get $loop_sizes $size]]
-}
+proc zc_spec {args} { sized zc_sizes {*}$args }
+proc loop_spec {args} { sized loop_sizes {*}$args }
 
 proc draw_zc {x0} {
     global dev cursor zc_load1_length zc_load2_length zc_degen_length
