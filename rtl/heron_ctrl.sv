@@ -53,12 +53,14 @@ module heron_ctrl (
 
     logic [CountBits-1:0] count, shift;
 
-    // reset: asserted at once, released on the clock
+    logic clr_reg, rsta_reg, zpre_reg, zfast_reg;
+
+    // reset: asserted straight from RST_N, released on the clock
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) reset_sync <= 2'b00;
         else        reset_sync <= {reset_sync[0], 1'b1};
     end
-    assign reset_active = !reset_sync[1];
+    assign reset_active = !rst_n || !reset_sync[1];
 
     // start-up sequence
     always_comb begin
@@ -126,15 +128,15 @@ module heron_ctrl (
     // itself can glitch between phases and a glitch on ZPRE would move ZREF.
     always_ff @(posedge clk or posedge reset_active) begin
         if (reset_active) begin
-            clr   <= 1'b1;
-            rsta  <= 1'b1;
-            zpre  <= 1'b1;
-            zfast <= 1'b0;
+            clr_reg   <= 1'b1;
+            rsta_reg  <= 1'b1;
+            zpre_reg  <= 1'b1;
+            zfast_reg <= 1'b0;
         end else begin
-            clr   <= next_phase != Running || hit_sync[1] || armed_timeout;
-            rsta  <= next_phase == Precharge || next_phase == Trim || next_phase == Handover;
-            zpre  <= next_phase == Precharge;
-            zfast <= next_phase == Trim;
+            clr_reg   <= next_phase != Running || hit_sync[1] || armed_timeout;
+            rsta_reg  <= next_phase == Precharge || next_phase == Trim || next_phase == Handover;
+            zpre_reg  <= next_phase == Precharge;
+            zfast_reg <= next_phase == Trim;
         end
     end
 
@@ -152,6 +154,16 @@ module heron_ctrl (
             if (hit_edge && test_sync[1] && count != '1) count <= count + 1'b1;
         end
     end
-    assign sdo = shift[CountBits-1];
+
+    // outputs
+    // The reset levels also reach the pins through gates on reset_active. In simulation an
+    // asynchronous reset acts only on an edge, and a run that starts with RST_N already low has
+    // none, so the flip-flops alone would stay unknown until the first clock. Every flip-flop
+    // already holds its reset level when reset_active falls, so the gates cannot glitch.
+    assign clr   = clr_reg || reset_active;
+    assign rsta  = rsta_reg || reset_active;
+    assign zpre  = zpre_reg || reset_active;
+    assign zfast = zfast_reg && !reset_active;
+    assign sdo   = shift[CountBits-1] && !reset_active;
 
 endmodule
