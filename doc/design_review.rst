@@ -25,7 +25,7 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
        loop gain of 1.5 to 2, so it follows the sign of SHOUT and flips once. heron_ctrl clears ARM
        after 64 clocks without a HIT.
      - ``channel_edges`` (60 k event armed just under its peak); ``zc_offset`` prints the
-       hysteresis
+       hysteresis; ``logic`` (the time-out's clock count)
    * - R2
      - The zero-crossing slope is the peak over about 83 ns (1.0 to 2.6 mV/ns), not 2.6 to
        5.6 mV/ns, so the comparator allowance of the plan walks 1.5 to 2 ns.
@@ -67,7 +67,8 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - one count per collision
      - READ and TEST pass two flip-flops. In the READ cycle the counter restarts at 1 if a hit edge
        arrives, else at 0.
-     - ``channel_full`` (a hit synchronised in the READ cycle, two reads)
+     - ``channel_full`` (a hit synchronised in the READ cycle, two reads); ``logic`` (the hit
+       stepped across the READ edge from three clocks before to three after)
    * - R8
      - The kit's flicker noise gives an input 1/f ENC near 600 e, not 300 e.
      - budget figure wrong
@@ -109,14 +110,14 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - wrong counts on a tester
      - READ must change on the falling edge of CLK. SDO then holds the MSB after the third rising
        CLK edge that follows READ, and one bit follows on each later edge.
-     - ``channel_full`` reads with this timing
+     - ``channel_full`` reads with this timing; ``logic`` checks it bit by bit
    * - R14
      - RST_N released at code 0: the start-up switch's charge gives SHOUT -55 mV and then a lobe of
        +19.5 mV at tt and +28.9 mV at ff_hot, against code-0 thresholds of 24.0 and 21.7 mV. At
        ff_hot ARM set with no event.
      - false arm after reset
      - heron_ctrl's start-up sequence ends with CLR held for 128 clocks after RSTA falls.
-     - ``startup`` at code 0 and code 10, every corner
+     - ``startup`` at code 0 and code 10, every corner; ``logic`` (length of every phase)
    * - R15
      - Over 30 mismatch samples the SHOUT baseline sat 1.62 mV (sigma) off VBL and the
        comparator added 1.15 mV, which walks the edge 0.86 ns at one sigma and 2.6 ns at three
@@ -159,7 +160,8 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - timing wrong after a reset
      - One sequence from heron_ctrl after every RST_N release: precharge, fast trim with SHOUT
        settled, fast off, RSTA falls, CLR held.
-     - ``startup`` (a 100 ns mid-run reset with 10 nA of leakage, then 60 k and 130 k events)
+     - ``startup`` (a 100 ns mid-run reset with 10 nA of leakage, then 60 k and 130 k events);
+       ``logic`` (short and held resets mid-run)
    * - R21
      - Taking the core's wire loads out of the schematic before the layout exists leaves the
        schematic rows without them.

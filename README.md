@@ -63,8 +63,8 @@ With the ZREF loop on, the zero-crossing comparator's residual offset is 0.38 mV
 samples at tt (`zc_offset`, residual_mv, in the same run), against 0.99 mV untrimmed. The core is 192
 by 190 um.
 
-The model, the production test on it, the logic's own bench and its OpenROAD flow are not built
-yet. They, and every other open item, are listed in `signoff/pending`.
+The model, the production test on it and the logic's OpenROAD flow are not built yet. They, and
+every other open item, are listed in `signoff/pending`.
 
 ### Outside CI
 
@@ -140,7 +140,7 @@ GNU make, and Python 3 with pytest (`.ci/run` installs pytest).
 | `cells/` | one hand-written SPICE subcircuit per block, and the levels `shaper_lp`, `shaper_bq`, `core`, `channel` and `heron` |
 | `layout/` | `core.tcl`, the Magic script that draws the core (arm_comp, zc_comp, arm_latch and the VTH filter), and its notes |
 | `rtl/` | `heron_ctrl.sv`, the channel's control logic |
-| `benches/` | one ngspice deck per figure of the specification, the shared harness, and `two_pass.py` |
+| `benches/` | one ngspice deck per figure of the specification, the shared harness, `two_pass.py`, and in `logic/` the testbench and reset test of heron_ctrl |
 | `signoff/` | the sign-off configurations (`heron.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | the design notes and the design review |
 | `tests/` | tests of the bench scripts (`two_pass.py`, `noise_pwl.py`), and the planted faults |
