@@ -9,7 +9,7 @@ PYTHON_EXE ?= python3
 
 RTL := rtl/heron_ctrl.sv
 
-.PHONY: all rtl sim pileup loop-shift plots crossings test signoff pending clean layout layout-png
+.PHONY: all rtl sim pileup loop-shift plots crossings test signoff pending clean layout layout-png flow
 
 all: rtl layout
 
@@ -70,6 +70,10 @@ build/gds/core.gds: layout/core.tcl
 # picture of the core for the design notes
 layout-png: build/gds/core.gds
 	$(PYTHON_EXE) doc/plot_layout.py build/gds/core.gds doc/core_layout.png
+
+# heron_ctrl routed by the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # every configuration, each run whole even when one before it fails
 signoff: all
