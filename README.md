@@ -63,8 +63,28 @@ With the ZREF loop on, the zero-crossing comparator's residual offset is 0.38 mV
 samples at tt (`zc_offset`, residual_mv, in the same run), against 0.99 mV untrimmed. The core is 192
 by 190 um.
 
-The model, the production test on it, the logic's own bench and its OpenROAD flow are not built
-yet. They, and every other open item, are listed in `signoff/pending`.
+The model, the production test on it and the logic's own bench are not built yet. They, and every
+other open item, are listed in `signoff/pending`.
+
+### Control logic layout
+
+heron_ctrl is placed and routed by the kit's stock OpenROAD flow (OpenROAD-flow-scripts, sky130hd)
+through `flow/run.py`, which signoff runs as the bench `flow` and `make flow` runs into
+`build/flow`. The flow repairs the logic at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners, which enclose the specification's supply and temperature range. The script
+then times the routed block itself in OpenROAD, once at each corner, with parasitics extracted by
+the kit's max RC rules at slow and min RC rules at fast, and derates of 0.95 early and 1.05 late.
+The port budgets and their reasons are in `flow/heron_ctrl/constraint.sdc`.
+
+From `signoff sim signoff/heron.toml flow`, outside CI (2.5 CPU-minutes on one core):
+
+| Figure | Slow | Fast |
+|---|---|---|
+| Worst setup slack | 2.760 ns (ZPRE output) | 4.267 ns (ZPRE output) |
+| Worst hold slack | 0.361 ns (reset removal) | 0.162 ns (reset removal) |
+
+The detailed router ends with 0 violations. The block holds 54 flip-flops in 2810 um2 of cells and
+is 82.5 um square.
 
 ### Outside CI
 
@@ -131,7 +151,8 @@ the list in `signoff/pending`, which `make test` prints first.
 
 The project also needs ngspice 45 with XSPICE and the Icarus co-simulation library, Icarus Verilog,
 Magic, Netgen and KLayout (for the core's layout, DRC and LVS), the SKY130 kit under `$PDK_ROOT`,
-GNU make, and Python 3 with pytest (`.ci/run` installs pytest).
+GNU make, and Python 3 with pytest (`.ci/run` installs pytest). The logic's flow needs
+OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys.
 
 ## Layout of the project
 
@@ -140,7 +161,8 @@ GNU make, and Python 3 with pytest (`.ci/run` installs pytest).
 | `cells/` | one hand-written SPICE subcircuit per block, and the levels `shaper_lp`, `shaper_bq`, `core`, `channel` and `heron` |
 | `layout/` | `core.tcl`, the Magic script that draws the core (arm_comp, zc_comp, arm_latch and the VTH filter), and its notes |
 | `rtl/` | `heron_ctrl.sv`, the channel's control logic |
+| `flow/` | `run.py`, which routes the logic and times it, and the design's flow settings and constraints in `heron_ctrl/` |
 | `benches/` | one ngspice deck per figure of the specification, the shared harness, and `two_pass.py` |
 | `signoff/` | the sign-off configurations (`heron.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
 | `doc/` | the design notes and the design review |
-| `tests/` | tests of the bench scripts (`two_pass.py`, `noise_pwl.py`), and the planted faults |
+| `tests/` | tests of the bench and flow scripts (`two_pass.py`, `noise_pwl.py`, `flow/run.py`), and the planted faults |
