@@ -84,6 +84,7 @@ pending:
 	@cat signoff/pending
 
 test: all
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest numpy scipy
 	$(PYTHON) -m pytest -q tests
 	@$(MAKE) --no-print-directory pending
 	@$(MAKE) --no-print-directory signoff

@@ -294,3 +294,69 @@ Seeded PWL noise source
    ``channel_edges`` now judges false edges and the noise level over the whole interval (SHOUT
    2.02 mV against 2.01 mV from ``.noise`` at tt, 1.72 against 1.72 mV at ss_cold and 2.41
    against 2.39 mV at ff_hot).
+
+Model, logic and flow
+---------------------
+
+Injected charge read from a current integral
+   The model bench first took the charge of its 1 ns tester step as the integral of the INJ
+   current, which read 18.78 fC where the step carried 19.21 fC at tt, so the gain came out 2.3%
+   high. The integral depends on how many time steps land on the current spike. The charge is
+   now the step's height times the injection capacitance seen at 1 MHz from an AC run (104.2 fF at
+   tt, against 100 fF drawn, since the MIM's edge adds to its area), and gives 15.13 mV/fC, the
+   same as the ``gain`` bench.
+
+A shaper model with one zero at the origin
+   The first model took the whole chain as one bandpass behind two poles. Fitted to the simulated
+   step response it missed by 30 mV rms out of a 290 mV peak, because the low-pass stage is a CR-RC
+   stage on the pole-zero current, so the chain has two zeros at the origin, not one. With both,
+   a double pole for the preamplifier's rise and the op-amps, and a slow pole-zero pair for the
+   long negative tail, the fit is within 0.4 to 0.7% rms at the three corners and the modelled
+   photopeak crossing within 0.22 ns of the channel's.
+
+VBL moves under a large pulse
+   The bandpass stage returns its signal current into VBL, whose divider and decoupling let VBL rise
+   by 4.4 mV under a photopeak event, 3.4 mV of it still there at the crossing (tt). SHOUT falls
+   through VBL 1.5 ns before it falls through its own rest level, and the zero-crossing comparator,
+   whose reference is held on a capacitor, follows the rest level. The model is therefore fitted to
+   SHOUT against its rest level, and the channel's crossing is measured the same way. The
+   threshold rides on VBL, so the gain and the S-curve stay against VBL. VBL's share of the walk is
+   inside the walk rows, which are met.
+
+Comparator delay alone and in the channel
+   The model first took the zero-crossing comparator's delay from the drawn core alone, driven with
+   the model's own pulses, and missed the channel's photopeak edge by 0.54 ns. Replaying the
+   channel's own SHOUT waveform into the core alone gave 5.06 ns from the crossing to HIT, against
+   5.72 ns in the channel. ZREF, kicked by about 11 mV through the input pair's gate capacitance,
+   decays to 0.1 mV by the crossing in the channel but only to 1.1 mV in the deck. Feeding the core
+   from the bias block instead of ideal sources gave back 0.2 ns. The rest is not explained. The
+   model now takes the delay in place, from the 60 k and 130 k events of the extracted channel,
+   and predicts the photopeak edge, which it never sees, within 0.03 to 0.29 ns. The core-alone
+   delays are still printed beside it.
+
+S-curve gain from drawn values alone
+   With the drawn VTH and Cinj the production test recovers the gain within 2 to 9% at the
+   sign-off corners, but with resistors and capacitors at opposite corners it is 18 to 44% off
+   (tt, ss_cold and ff_hot). Scaled by the monitor resistor and monitor MIM readings it is within
+   5% in all nine cases. The 2% left at tt is the arming overdrive, which the test does not know.
+
+Outputs unknown before the first clock
+   A reset test that starts with RST_N already low found every output of heron_ctrl unknown until
+   the first clock edge, and for ever with no clock, because an asynchronous reset in simulation
+   acts only on an edge. Asserting the internal reset straight from RST_N was not enough on its
+   own, since the flip-flops never see the value at time 0. The reset levels now reach the
+   outputs through gates on the internal reset as well. Each flip-flop already holds its reset
+   level when the reset releases, so the gates cannot glitch.
+
+RST_N to the outputs in the flow
+   With those gates the flow timed RST_N, at 5 ns into the cycle, against the outputs' 5 ns budget
+   and reported -1.02 ns of setup slack. The path is the reset's assertion, which has no timing
+   against CLK, and the SDC now says so with a false path from RST_N to the outputs. The release is
+   still timed by the recovery and removal checks behind the synchroniser.
+
+Stock flow settings
+   Detailed placement stopped with DPL-0039 because ``set_placement_padding -masters`` takes cell
+   names, not the objects that ``get_lib_cells`` returns. The stock flow read the SDC's clock period
+   in ns into a variable that it treats as ps, so ABC was told 10 ps until
+   ``ABC_CLOCK_PERIOD_IN_PS`` was set. Running ``extract_parasitics`` alone left 254 drivers without
+   parasitics in OpenSTA, so the flow script writes the SPEF and reads it back.

@@ -100,10 +100,12 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
        passes at the sign-off corners only because resistor and capacitor errors cancel; with
        resistors high and capacitors low the error is 23%.
      - production test wrong off the corners
-     - Not built yet. The production test will scale the drawn VTH and Cinj by per-chip readings
-       of a monitor resistor and a monitor MIM capacitor, and will also be run with the passives at
-       opposite corners.
-     - listed in ``signoff/pending``
+     - The production test scales the drawn VTH and Cinj by per-chip readings of a monitor
+       resistor (drawn as R_TH) and a monitor MIM capacitor (16 units drawn as Cinj). With the
+       passives at opposite corners the gain is then within 5%, against 18 to 44% from the drawn
+       values alone.
+     - ``model`` (``scurve_gain``, ``scurve_enc``, and the project rows ``scurve_gain_passives``
+       and ``scurve_enc_passives``, each passive pairing at every corner)
    * - R13
      - The read-out had no defined first bit. The copy comes two or three clocks after READ rises,
        so a tester with another READ phase reads the count doubled or halved.

@@ -40,3 +40,9 @@ set_output_delay -clock clk -min 0.0 $core_controls
 # for nothing beyond our own clock-to-output.
 set_output_delay -clock clk -max 5.0 [get_ports sdo]
 set_output_delay -clock clk -min 0.0 [get_ports sdo]
+
+# reset to the outputs
+# RST_N reaches every output through a gate as well, so that the core controls take their reset
+# levels at once, with no clock running. That assertion path has no timing against CLK. The
+# release is timed, by the recovery and removal checks of the flip-flops behind the synchroniser.
+set_false_path -from [get_ports rst_n] -to [all_outputs]
