@@ -43,6 +43,8 @@ def require(found, names, deck):
 
 def read_waveform(path):
     """Time and value columns that ngspice's wrdata wrote."""
+    if not path.is_file() or path.stat().st_size == 0:
+        raise PassFailed(f"{path.name}: missing or empty")
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as problem:

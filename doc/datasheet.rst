@@ -4,7 +4,14 @@ HERON datasheet
 HERON is one channel of an armed zero-crossing timing discriminator for an APD and LSO PET
 detector, in SKY130 1.8 V devices (1.71 to 1.89 V, 0 to 70 C). It turns the detector charge into
 one timing edge (HIT) per armed event. The edge is taken where the bipolar shaped pulse falls back
-through its baseline, so its time does not depend on the pulse height to first order.
+through its baseline, so its time does not depend on the pulse height to first order. A 5-bit
+threshold decides which events are armed, and a test counter with a serial read-out counts the
+edges, so that a tester can take S-curves through the on-chip injection capacitor.
+
+The channel is meant to be placed 32 times beside an encoder, which is not part of this IP. Each
+copy holds the analog chain (preamplifier, shapers, threshold DAC and bias), the drawn core (both
+comparators, their latches and the reference loop, 192 by 190 um) and its control logic (54
+flip-flops, 82.5 um square after the kit's stock flow).
 
 Operation
 ---------
@@ -30,6 +37,41 @@ net area is zero, barely moves it: a 130 k-electron event leaves ZREF 11 to 14 u
 
 The threshold is VTH = VBL + (6 + code) x LSB, with a nominal LSB of 4 mV. The six pedestal units
 keep code 0 about 24 mV above the baseline, well clear of the noise.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 40
+
+   * - Parameter
+     - Value
+     - Note
+   * - VDDA, VDDD
+     - 1.71 to 1.89 V
+     - 1.8 V nominal, one ground (VSS)
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - IBIAS
+     - 10 uA
+     - sunk by the channel; every bias current is a copy of it
+   * - CLK
+     - 100 MHz
+     - the start-up lengths and the time-out count its periods
+   * - Detector
+     - 12 pF, 60 k to 130 k electrons
+     - 1 ns rise and 40 ns decay; the photopeak is 115 k electrons
+   * - Leakage into IN
+     - 0 to 10 nA
+     - carried by the preamplifier's reset
+   * - INJ step
+     - 1 ns rise, return ramp of at least 10 us
+     - a fast return injects the opposite charge and can arm the channel
+   * - HIT load
+     - 50 fF and one logic input
+     -
 
 Pins
 ----
@@ -131,9 +173,114 @@ For example, with READ rising at the falling edge at 100 ns (clock rising at 5, 
 the copy happens at the rising edge at 125 ns, the MSB is read after it, and the LSB after the
 rising edge at 215 ns.
 
+Timing diagrams
+---------------
+
+An armed event at the photopeak, with the control logic in the loop: SHOUT passes VTH and sets
+ARM, falls through its baseline and sets HIT, and CLR follows two to three clocks later and clears
+both latches.
+
+.. image:: timing_diagram.png
+
+The count read-out, with READ changing on a falling edge of CLK.
+
+.. image:: readout_timing.png
+
 Performance
 -----------
 
-The figures of every row of the specification, with the corner of the worst case, the run that
-made them and their source, are in the results table of the README. The drawn core is simulated
-from its extracted layout and the rest of the channel from its schematic.
+Every row of the specification is run at tt (27 C, 1.8 V), ss_cold (0 C, 1.71 V, passives high)
+and ff_hot (70 C, 1.89 V, passives low), unless the table leaves a corner empty. The drawn core
+is simulated from its extracted layout and the rest of the channel from its schematic with
+estimated wire loads. The source column says which. Rows marked as open are unmet and listed with
+their reason in ``signoff/pending``. The second table holds the model's own figures at each
+corner. The run that made both tables is named in the comment above them in the source of this
+page and in the README.
+
+.. include:: results_table.rst
+
+The shaped pulses at the three charges of the specification:
+
+.. image:: shout_pulses.png
+
+The timing edge and the jitter against charge, from the model, with the transistor points:
+
+.. image:: timing_vs_charge.png
+
+The threshold against the code:
+
+.. image:: threshold_transfer.png
+
+Production test
+---------------
+
+The gain and the noise of every channel are measured through its injection capacitor with the
+test counter, at code 31. The tester holds TEST high and, for each step height, gives a number of
+INJ steps (1 ns rise, then at least 10 us of return ramp before the next) and reads the count. A coarse scan in 2 mV steps with 50 injections each finds the middle, and a fine
+scan of 0.2 mV steps over 10 mV either side with 400 injections each gives the S-curve. An error
+function fitted to the fine scan gives its 50% step V50 and its width sigma_V.
+
+The threshold and the injection capacitor are not known well enough from their drawn values.
+The resistor and MIM corners move each of them by up to 15%, and on a chip whose resistors come
+out high and capacitors low the drawn values read the gain 18 to 44% off. Each chip therefore carries two monitor structures that the tester reads once: a
+res_high_po resistor drawn as R_TH (w = 1 um, l = 121.8 um, 40 kohm drawn) and a MIM capacitor of
+16 units drawn as Cinj (7.07 um square each, 1.6 pF drawn). Then
+
+.. code-block:: text
+
+   VTH     = (6 + 31) x 4 mV x R_monitor / 40 kohm
+   Cinj    = 100 fF x C_monitor / 1.6 pF
+   gain    = VTH / (V50 x Cinj)
+   ENC     = sigma_V x Cinj / e
+
+The model runs this procedure at every corner, with the counts drawn from its S-curve by a seeded
+generator, and again with resistors and capacitors at opposite corners. The gain comes within 5%
+of the transistor gain and the ENC within 5% of the ``.noise`` ENC in every case, against up to
+44% from the drawn values alone (results table). The test reads the gain about 2% low, because an
+event must pass VTH by a few mV to arm.
+
+.. image:: scurve.png
+
+Model
+-----
+
+``model/heron_model.py`` describes the channel by its equations, and the bench ``model`` fits it
+at each corner to block runs of that corner. The shaped pulse against SHOUT's rest level is
+
+.. code-block:: text
+
+   H(s) = K s^2 tau_1 tau_0 (1 + s tau_z)
+          / ((1 + s tau_a)^2 (1 + s tau_1) (1 + s tau_0/Q + s^2 tau_0^2) (1 + s tau_p))
+
+with the preamplifier's rise and the op-amps in tau_a, the low-pass stage's CR-RC in tau_1, the
+bandpass biquad in tau_0 and Q, and a slow pole-zero pair for the long tail. It is fitted to a
+simulated 1 ns injection step. The noise is the ``.noise`` output at SHOUT, the jitter that noise
+plus the comparator's input noise over the modelled slope, and the edge time the modelled
+crossing plus a comparator delay a + b/slope taken from the 60 k and 130 k events of the channel
+with the extracted core. The model predicts the photopeak edge, which it was not fitted to, and
+the row ``model_agreement`` compares it with the extracted channel.
+
+The model leaves the transistors in three places. Arming needs about 3.4 mV of peak overdrive on
+the drawn core, which it adds to the threshold as a constant. It takes the noise once, at the
+peak, while the comparator watches the whole top of the pulse. And its delay term is fitted to two
+slopes only. The offsets whose added walk it gives are the 30-sample sigmas of the comparator
+bench at tt (0.38 mV residual with the loop on, 0.99 mV untrimmed, 1.62 mV of baseline).
+
+Integration and layout
+----------------------
+
+The drawn core is 192 by 190 um. Its pins, floor plan and matching are described in
+``layout/README.md``. SHOUT, VBL, VTH and ZREF run shielded from the latch outputs and CLR. The
+control logic is placed and routed by the kit's stock OpenROAD flow (sky130hd) and timed at the
+slow and fast Liberty corners with a 5% derate. The monitor resistor and capacitor of the
+production test are placed once per chip, outside the channels, and are drawn as given above.
+
+.. image:: core_layout.png
+
+Open items
+----------
+
+The project row that holds the walk below 0.8 ns in every one of 30 mismatch samples is missed
+by one sample (results table), and the reference loop moves by up to 1.7 mV under 130 k-electron
+events at 100 k events a second, far more than the plan expected, for a reason not yet found. Both
+are listed with their figures in ``signoff/pending``, as is the encoder.
