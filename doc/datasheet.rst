@@ -11,7 +11,7 @@ edges, so that a tester can take S-curves through the on-chip injection capacito
 The channel is meant to be placed 32 times beside an encoder, which is not part of this IP. Each
 copy holds the analog chain (preamplifier, shapers, threshold DAC and bias), the drawn core (both
 comparators, their latches and the reference loop, 192 by 190 um) and its control logic (54
-flip-flops, 82.5 um square after the kit's stock flow).
+flip-flops, 81.3 um square after the kit's stock flow).
 
 Operation
 ---------
