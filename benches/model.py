@@ -80,12 +80,7 @@ def production(figures, tester):
 
 
 def main(environment):
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header = environment["SIGNOFF_HEADER"]
-        netlist = environment["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise PassFailed(f"{missing.args[0]} is not set") from None
+    folder, header, netlist = two_pass.run_files(environment)
     parameters = two_pass.corner_parameters(environment)
 
     def simulate(deck, name, names, corner_header=header):

@@ -110,15 +110,19 @@ def run_pass(deck_path, folder, root, header, netlist, parameters, name):
     return figures(text)
 
 
+def run_files(environment):
+    """The run folder, the corner's header and the cells' netlist that signoff gives a command."""
+    try:
+        return (Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_HEADER"],
+                environment["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise PassFailed(f"{missing.args[0]} is not set") from None
+
+
 def main(arguments, environment):
     if len(arguments) != 2:
         raise PassFailed("usage: two_pass.py PREPARATION_DECK MAIN_DECK")
-    try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        header = environment["SIGNOFF_HEADER"]
-        netlist = environment["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        raise PassFailed(f"{missing.args[0]} is not set") from None
+    folder, header, netlist = run_files(environment)
     root = Path.cwd()
     corner = corner_parameters(environment)
 
