@@ -73,5 +73,14 @@ echo "lsb_mv = $&lsb_mv"
 echo "dnl_lsb = $&worst"
 echo "monotonic = $&rising"
 echo "code0_mv = $&code0_mv"
+
+* the 32 levels, for the datasheet plot
+echo "# code vth_minus_vbl_mv" > threshold_levels.txt
+let code = 0
+while code < 32
+  let level_mv = step[code]*1000
+  echo "$&code $&level_mv" >> threshold_levels.txt
+  let code = code + 1
+end
 .endc
 .end
