@@ -5,11 +5,10 @@ CONFIG  := signoff/heron.toml
 CONFIGS := signoff/heron.toml signoff/core.toml
 IVERILOG ?= iverilog
 PYTHON ?= python3
-PYTHON_EXE ?= python3
 
 RTL := rtl/heron_ctrl.sv
 
-.PHONY: all rtl sim pileup loop-shift plots crossings test signoff pending clean layout layout-png flow
+.PHONY: all rtl sim pileup loop-shift plots crossings test signoff pending clean layout flow
 
 all: rtl layout
 
@@ -35,11 +34,10 @@ loop-shift: all
 	@grep -h "^event\|shift_mv\|shift_ns\|lp_out_max" build/loop-shift/spec/loop_train/tt/run.log \
 	  build/loop-shift/spec/loop_overload/tt/run.log
 
-# datasheet plot of the shaped pulses
+# datasheet plots in doc/, from benches run at tt into build/plots and the drawn core
 plots: all
-	$(SIGNOFF) sim $(CONFIG) pulse_shapes --corner tt
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib numpy
-	$(PYTHON) doc/plot_pulses.py build/signoff/heron.sim.pulse_shapes/spec/pulse_shapes/tt/pulse_shapes.txt doc/shout_pulses.png
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib numpy scipy klayout
+	SIGNOFF="$(SIGNOFF)" IVERILOG="$(IVERILOG)" $(PYTHON) doc/plots.py
 
 # short benches of every block at the crossing corners, outside CI
 CROSSINGS := ss_hot ff_cold ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
@@ -66,10 +64,6 @@ build/gds/core.gds: layout/core.tcl
 	  < /dev/null > build/gds/core.log 2>&1 || true
 	@grep -E "magic drc|strap clashes|riser fields" build/gds/core.log || true
 	@grep -q "^layout clean" build/gds/core.log || { rm -f $@; echo "layout failed, see build/gds/core.log"; exit 1; }
-
-# picture of the core for the design notes
-layout-png: build/gds/core.gds
-	$(PYTHON_EXE) doc/plot_layout.py build/gds/core.gds doc/core_layout.png
 
 # heron_ctrl routed by the stock OpenROAD flow, timed at the slow and fast corners
 flow:

@@ -129,10 +129,13 @@ three crossings and gave 0 errors.
 ![Shaped pulses](doc/shout_pulses.png)
 
 The figure comes from `make plots` (tt; the shaper chain from its schematic, the core on SHOUT from its layout).
+The same command draws the datasheet's other plots into `doc/`: the walk and jitter against charge, the
+production test's S-curve, the threshold transfer, the event timing around HIT and the count read-out.
+Each one names its bench and source in a footnote.
 
 ![Core layout](doc/core_layout.png)
 
-The drawn core, 194 by 190 um, from `make layout-png`. `layout/README.md` describes its floor plan,
+The drawn core, 192 by 190 um, from `make plots`. `layout/README.md` describes its floor plan,
 routing and matching.
 
 ## Using it
@@ -162,7 +165,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys.
 | `layout/` | `core.tcl`, the Magic script that draws the core (arm_comp, zc_comp, arm_latch and the VTH filter), and its notes |
 | `rtl/` | `heron_ctrl.sv`, the channel's control logic |
 | `flow/` | `run.py`, which routes the logic and times it, and the design's flow settings and constraints in `heron_ctrl/` |
-| `benches/` | one ngspice deck per figure of the specification, the shared harness, `two_pass.py`, and in `logic/` the testbench and reset test of heron_ctrl |
+| `benches/` | one ngspice deck per figure of the specification, the shared harness, `two_pass.py`, and in `logic/` the testbench, reset test and read-out testbench of heron_ctrl |
 | `signoff/` | the sign-off configurations (`heron.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
-| `doc/` | the design notes and the design review |
+| `doc/` | the datasheet, the design notes, the design review, and `plots.py`, which draws the plots |
 | `tests/` | tests of the bench and flow scripts (`two_pass.py`, `noise_pwl.py`, `flow/run.py`), and the planted faults |
