@@ -96,11 +96,14 @@ three crossings and gave 0 errors.
 
 ![Shaped pulses](doc/shout_pulses.png)
 
-The figure comes from `make plots` (tt; the shaper chain from its schematic, the core on SHOUT from its layout).
+The figure comes from `make plots` (tt, the shaper chain from its schematic and the core on SHOUT from its layout).
+The same command draws the datasheet's other plots into `doc/`: the walk and jitter against charge, the
+production test's S-curve, the threshold transfer, the event timing around HIT and the count read-out.
+Each one names its bench and source in a footnote.
 
 ![Core layout](doc/core_layout.png)
 
-The drawn core, 194 by 190 um, from `make layout-png`. `layout/README.md` describes its floor plan,
+The drawn core, 192 by 190 um, from `make plots`. `layout/README.md` describes its floor plan,
 routing and matching.
 
 ## Using it
@@ -132,7 +135,7 @@ matplotlib and the klayout module). The logic's flow needs OpenROAD-flow-scripts
 | `rtl/` | `heron_ctrl.sv`, the channel's control logic |
 | `model/` | `heron_model.py`, the channel's model and the production test on it |
 | `flow/` | `run.py`, which routes the logic and times it, and the design's flow settings and constraints in `heron_ctrl/` |
-| `benches/` | one ngspice deck per figure of the specification, the shared harness, `two_pass.py`, the model bench `model.py` with its decks, and in `logic/` the testbench and reset test of heron_ctrl |
+| `benches/` | one ngspice deck per figure of the specification, the shared harness, `two_pass.py`, the model bench `model.py` with its decks, and in `logic/` the testbench, reset test and read-out testbench of heron_ctrl |
 | `signoff/` | the sign-off configurations (`heron.toml` for the channel, `core.toml` for the drawn core), the locked limits and the pending list |
-| `doc/` | the datasheet with its plots and results table, the design notes and the design review, and the scripts that write the plots and the table |
+| `doc/` | the datasheet with its plots and results table, the design notes and the design review, and `plots.py` and `results.py`, which write the plots and the table |
 | `tests/` | tests of the bench, model and flow scripts (`two_pass.py`, `noise_pwl.py`, `model.py` and `heron_model.py`, `flow/run.py`), and the planted faults |

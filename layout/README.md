@@ -2,7 +2,7 @@
 
 The drawn core (the subcircuit `core`) is built by one Magic script, `layout/core.tcl`, from the
 kit's device generators. `make layout` writes `build/gds/core.gds` and stops if Magic's full
-rules find an error or two nets' straps touch. `make layout-png` draws `doc/core_layout.png`.
+rules find an error or two nets' straps touch. `make plots` draws `doc/core_layout.png`.
 
 ![Core layout](../doc/core_layout.png)
 
