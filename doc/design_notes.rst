@@ -321,7 +321,9 @@ VBL moves under a large pulse
    whose reference is held on a capacitor, follows the rest level. The model is therefore fitted to
    SHOUT against its rest level, and the channel's crossing is measured the same way. The
    threshold rides on VBL, so the gain and the S-curve stay against VBL. VBL's share of the walk is
-   inside the walk rows, which are met.
+   inside the walk rows, which are met. VTH, filtered in the core, lags VBL, so at code 10 VTH -
+   VBL is 1.25 mV up at the arming point and 3.3 mV up at the peak (``event_timing``, tt), which
+   the S-curve's 50% point includes.
 
 Comparator delay alone and in the channel
    The model first took the zero-crossing comparator's delay from the drawn core alone, driven with
