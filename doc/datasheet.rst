@@ -194,8 +194,7 @@ and ff_hot (70 C, 1.89 V, passives low), unless the table leaves a corner empty.
 is simulated from its extracted layout and the rest of the channel from its schematic with
 estimated wire loads. The source column says which. Rows marked as open are unmet and listed with
 their reason in ``signoff/pending``. The second table holds the model's own figures at each
-corner. The run that made both tables is named in the comment above them in the source of this
-page and in the README.
+corner.
 
 .. include:: results_table.rst
 
