@@ -5,7 +5,7 @@ module heron_ctrl_readout_tb;
 
     localparam int Period = 10;
     localparam int Hits = 613;
-    localparam int StartUpClocks = 2 + 100 + 100 + 1 + 128 + 4;
+    localparam int StartUpClocks = 2 + 100 + 100 + 2 + 128 + 4;
     localparam int ReadClocks = 14;
 
     logic clk = 1'b0;
@@ -15,7 +15,7 @@ module heron_ctrl_readout_tb;
     logic sdi = 1'b0;
     logic hit = 1'b0;
     logic arm = 1'b0;
-    logic clr, rsta, zpre, zfast, sdo;
+    logic clr, rsta, zpre, zfast, zhold, sdo;
 
     int value = 0;
 

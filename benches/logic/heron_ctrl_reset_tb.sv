@@ -20,36 +20,36 @@ module heron_ctrl_reset_tb;
     logic hit = 1'bx;
     logic arm = 1'bx;
 
-    logic [4:0] clocked_pins, late_pins;
+    logic [5:0] clocked_pins, late_pins;
 
     heron_ctrl clocked (
         .clk(clk), .rst_n(rst_n), .test(test), .read(read), .sdi(sdi), .hit(hit), .arm(arm),
-        .clr(clocked_pins[4]), .rsta(clocked_pins[3]), .zpre(clocked_pins[2]),
-        .zfast(clocked_pins[1]), .sdo(clocked_pins[0])
+        .clr(clocked_pins[5]), .rsta(clocked_pins[4]), .zpre(clocked_pins[3]),
+        .zfast(clocked_pins[2]), .zhold(clocked_pins[1]), .sdo(clocked_pins[0])
     );
 
     heron_ctrl late (
         .clk(late_clk), .rst_n(late_rst_n), .test(test), .read(read), .sdi(sdi), .hit(hit), .arm(arm),
-        .clr(late_pins[4]), .rsta(late_pins[3]), .zpre(late_pins[2]),
-        .zfast(late_pins[1]), .sdo(late_pins[0])
+        .clr(late_pins[5]), .rsta(late_pins[4]), .zpre(late_pins[3]),
+        .zfast(late_pins[2]), .zhold(late_pins[1]), .sdo(late_pins[0])
     );
 
     always #5 clk = !clk;
     always @(clk) late_clk = late_clock_on ? clk : 1'bz;
 
     // sampling
-    string pin_names[5] = '{"CLR", "RSTA", "ZPRE", "ZFAST", "SDO"};
+    string pin_names[6] = '{"CLR", "RSTA", "ZPRE", "ZFAST", "ZHOLD", "SDO"};
     int unknown_outputs = 0;
     int samples = 0;
 
-    function automatic void check(string channel, logic [4:0] pins);
+    function automatic void check(string channel, logic [5:0] pins);
         samples++;
-        for (int index = 0; index < 5; index++) begin
-            if (pins[4 - index] !== 1'b0 && pins[4 - index] !== 1'b1) begin
+        for (int index = 0; index < 6; index++) begin
+            if (pins[5 - index] !== 1'b0 && pins[5 - index] !== 1'b1) begin
                 unknown_outputs++;
                 if (unknown_outputs <= ShownUnknowns)
                     $display("unknown at %0.3f ns: %s of the %s channel is %b",
-                             $realtime, pin_names[index], channel, pins[4 - index]);
+                             $realtime, pin_names[index], channel, pins[5 - index]);
             end
         end
     endfunction
@@ -138,7 +138,7 @@ module heron_ctrl_reset_tb;
         repeat (400) @(negedge clk);
         run_channel();
 
-        $display("%0d samples of five outputs on two channels", samples);
+        $display("%0d samples of six outputs on two channels", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish(0);
     end

@@ -28,10 +28,10 @@ set_input_delay -clock clk -max 5.0 [get_ports sdi]
 set_input_delay -clock clk -min 0.0 [get_ports sdi]
 
 # core controls
-# CLR, RSTA, ZPRE and ZFAST reach the core through kit buffers, and the core samples none of them
-# on CLK. Half a period keeps each one within the clock cycle it was decoded in, so that CLR follows
-# a synchronised HIT by a fixed count of clocks.
-set core_controls [get_ports {clr rsta zpre zfast}]
+# CLR, RSTA, ZPRE, ZFAST and ZHOLD reach the core through kit buffers, and the core samples none of
+# them on CLK. Half a period keeps each one within the clock cycle it was decoded in, so that CLR
+# follows a synchronised HIT by a fixed count of clocks.
+set core_controls [get_ports {clr rsta zpre zfast zhold}]
 set_output_delay -clock clk -max 5.0 $core_controls
 set_output_delay -clock clk -min 0.0 $core_controls
 
