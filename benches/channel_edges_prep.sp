@@ -16,9 +16,9 @@ XP60 in detector_pulse t0=1u ne=60000
 .include $NOISE_PWL --seed 2 --start 4.4u --length 4u
 XNOISE in noise_current sigma=20n
 
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold loop_pins
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

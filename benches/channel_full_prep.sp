@@ -18,8 +18,10 @@ VZPRE s_zpre 0 PWL(0 {vddd} 0.4u {vddd} 0.4005u 0)
 RZPRE s_zpre zpre 50
 VZFAST s_zfast 0 0
 RZFAST s_zfast zfast 50
+VZHOLD s_zhold 0 0
+RZHOLD s_zhold zhold 50
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

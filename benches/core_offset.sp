@@ -25,8 +25,9 @@ VPRE pre_src 0 {vddd}
 RPRE pre_src zpre 50
 VFAST fast_src 0 0
 RFAST fast_src zfast 50
+RHOLD zhold 0 50
 
-XDUT shout vbl vth clr zpre zfast arm hit zref ib_arm ib_zc vdda vddd 0 core
+XDUT shout vbl vth clr zpre zfast zhold arm hit zref ib_arm ib_zc vdda vddd 0 core
 
 * loads: the logic's inputs and their routes
 CARM arm 0 20f

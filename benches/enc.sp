@@ -14,9 +14,9 @@ VINJ inj_src 0 dc 0 ac 1 PWL(0 0 2u 0 2.001u {115000*1.602177e-19/100f})
 RINJ inj_src inj_probe 50
 VQ inj_probe inj 0
 
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold loop_pins
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@ HERON gain and peaking time at SHOUT for a fast injected step
 XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=31
 
 * channel alone, latches held clear
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold loop_pins
 VCLR clr_src 0 {vddd}
 RCLR clr_src clr 50
 VRSTA rsta_src 0 0
@@ -17,7 +17,7 @@ VINJ inj_src 0 PWL(0 0 1u 0 1.001u {q_photopeak/100f} 4u {q_photopeak/100f} 4.00
 RINJ inj_src inj_probe 50
 VQ inj_probe inj 0
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

@@ -17,16 +17,16 @@ RINJ inj_src inj 50
 
 XPEAK in detector_pulse t0=3u ne=115000
 
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold loop_pins
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 * zero-crossing comparator alone for its input noise, enabled, 5 mV off balance so that its latch
 * rests in one state, the first stage loaded by the second as in the core
 IZC_BIAS 0 zc_ib 10u
 VZC_REF zc_ref 0 {vdd/2}
 VZC_IN zc_in zc_ref dc 5m ac 1
-XZC zc_in zc_ref vdda vdda 0 zc_ref zc_out zc_ib vdda 0 zc_comp
+XZC zc_in zc_ref vdda vdda vdda 0 zc_ref zc_out zc_ib vdda 0 zc_comp
 CZC_OUT zc_out 0 10f
 
 .control

@@ -3,7 +3,7 @@ HERON ZREF loop after a 2 M-electron overload
 * 10, 20 and 40 us after the overload, which rails LP_OUT.
 .include $ROOT/benches/include/harness.spice
 XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=10
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold_unused loop_pins
 VINJ inj_src 0 0
 RINJ inj_src inj 50
 VRSTA rsta_src 0 0
@@ -19,13 +19,21 @@ VCLR clr_src 0 PWL(0 {vddd} 0.5u {vddd} 0.5005u 0
 + 45.19u 0 45.1905u {vddd} 45.21u {vddd} 45.2105u 0)
 RCLR clr_src clr 50
 
+* ZHOLD from each CLR until 0.5 us after it, as heron_ctrl gives it
+VHOLD hold_src 0 PWL(0 0 2.19u 0 2.1905u {vddd} 2.71u {vddd} 2.7105u 0
++ 5u 0 5.0005u {vddd} 8.5u {vddd} 8.5005u 0
++ 15.19u 0 15.1905u {vddd} 15.71u {vddd} 15.7105u 0
++ 25.19u 0 25.1905u {vddd} 25.71u {vddd} 25.7105u 0
++ 45.19u 0 45.1905u {vddd} 45.71u {vddd} 45.7105u 0)
+RHOLD hold_src zhold 50
+
 XREF in detector_pulse t0=2u ne=115000
 XOVER in detector_pulse t0=5u ne=2000000
 XAFTER10 in detector_pulse t0=15u ne=115000
 XAFTER20 in detector_pulse t0=25u ne=115000
 XAFTER40 in detector_pulse t0=45u ne=115000
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

@@ -4,17 +4,19 @@ HERON ZREF loop under a train of 130 k-electron events at 100 k events a second
 * SHOUT baseline with those of the first event, which meets a loop settled at rest.
 .include $ROOT/benches/include/harness.spice
 XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=10
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold_unused loop_pins
 VINJ inj_src 0 0
 RINJ inj_src inj 50
 VRSTA rsta_src 0 0
 RRSTA rsta_src rsta 50
 
 * CLR high for the operating point, then a 20 ns pulse 190 ns after each event, about 25 ns after
-* the edge, as the logic gives it
+* the edge, and ZHOLD from CLR until 0.5 us after it, as the logic gives them
 VCLR clr_hold 0 PWL(0 {vddd} 0.5u {vddd} 0.5005u 0)
 VCLR_EVENTS clr_src clr_hold PULSE(0 {vddd} 2.19u 0.5n 0.5n 20n 10u)
 RCLR clr_src clr 50
+VHOLD hold_src 0 PULSE(0 {vddd} 2.19u 0.5n 0.5n 520n 10u)
+RHOLD hold_src zhold 50
 
 .subckt train_event IN k=0
 XPULSE IN detector_pulse t0={2u + k*10u} ne=130000
@@ -36,7 +38,7 @@ XE13 in train_event k=13
 XE14 in train_event k=14
 XE15 in train_event k=15
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=10
 
 * channel alone; CLR clears the latches for the operating point, is released at 0.5 us, and
 * clears them again 400 ns after each event
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold loop_pins
 VCLR clr_src 0 PWL(0 {vddd} 0.5u {vddd} 0.5005u 0
 + 1.0u 0 1.0005u {vddd} 1.02u {vddd} 1.0205u 0
 + 2.0u 0 2.0005u {vddd} 2.02u {vddd} 2.0205u 0)
@@ -22,13 +22,13 @@ XP60 in detector_pulse t0=0.6u ne=60000
 XP115 in detector_pulse t0=1.6u ne=115000
 XP130 in detector_pulse t0=2.6u ne=130000
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 * comparator alone, enabled and 5 mV off balance so that its latch rests in one state
 IZC_BIAS 0 zc_ib 10u
 VZC_REF zc_ref 0 {vdd/2}
 VZC_IN zc_in zc_ref dc 5m ac 1
-XZC zc_in zc_ref vdda vdda 0 zc_ref zc_out zc_ib vdda 0 zc_comp
+XZC zc_in zc_ref vdda vdda vdda 0 zc_ref zc_out zc_ib vdda 0 zc_comp
 CZC_OUT zc_out 0 10f
 
 .control

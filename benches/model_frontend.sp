@@ -3,7 +3,7 @@ HERON model parameters: gain, shaped step, noise, threshold and the tester's mon
 XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=31
 
 * channel alone, latches held clear, loop settled by the operating point
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold loop_pins
 VCLR clr_src 0 {vddd}
 RCLR clr_src clr 50
 VRSTA rsta_src 0 0
@@ -17,7 +17,7 @@ VINJ inj_src 0 dc 0 ac 1 PWL(0 0 0.3u 0 0.301u {v_photopeak} 1.3u {v_photopeak} 
 RINJ inj_src inj_probe 50
 VQ inj_probe inj 0
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 * monitor resistor, drawn as R_TH (40 kohm), read with 1 uA
 IRMON 0 rmon 1u

@@ -14,9 +14,9 @@ XP60 in detector_pulse t0=1u ne=60000
 XP115 in detector_pulse t0=4u ne=115000
 XP130 in detector_pulse t0=7u ne=130000
 
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold loop_pins
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

@@ -1,10 +1,10 @@
 HERON timing edges from 60 k to 130 k electrons: walk, and one edge per event at its crossing
 * The channel runs alone, with CLR from the bench 400 ns after each event starts, which is later
-* than the logic gives it (2 to 3 clocks after the edge). The operating point settles the ZREF
-* loop, so no start-up sequence is needed.
+* than the logic gives it (2 to 3 clocks after the edge), and ZHOLD until 0.5 us after CLR. The
+* operating point settles the ZREF loop, so no start-up sequence is needed.
 .include $ROOT/benches/include/harness.spice
 XCODE thr0 thr1 thr2 thr3 thr4 code_pins code=10
-XLOOP zpre zfast loop_pins
+XLOOP zpre zfast zhold_unused loop_pins
 VINJ inj_src 0 0
 RINJ inj_src inj 50
 VRSTA rsta_src 0 0
@@ -17,12 +17,17 @@ VCLR clr_src 0 PWL(0 {vddd} 0.5u {vddd} 0.5005u 0
 + 5.9u 0 5.9005u {vddd} 5.92u {vddd} 5.9205u 0)
 RCLR clr_src clr 50
 
+* ZHOLD from CLR until 0.5 us after it, as heron_ctrl holds the reference loop
+VHOLD hold_src 0 PWL(0 0 1.9u 0 1.9005u {vddd} 2.42u {vddd} 2.4205u 0 3.9u 0 3.9005u {vddd} 4.42u {vddd} 4.4205u 0
++ 5.9u 0 5.9005u {vddd} 6.42u {vddd} 6.4205u 0)
+RHOLD hold_src zhold 50
+
 XP60 in detector_pulse t0=1.5u ne=60000
 XP90 in detector_pulse t0=3.5u ne=90000
 XP115 in detector_pulse t0=5.5u ne=115000
 XP130 in detector_pulse t0=7.5u ne=130000
 
-XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast arm hit vdda vddd 0 channel
+XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
 .control
 set num_threads=1

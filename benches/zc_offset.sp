@@ -31,8 +31,9 @@ REN ensrc en 50
 VPRE presrc 0 {pre*vddd}
 RPRE presrc pre 50
 RFAST fast 0 50
+RHOLD hold 0 50
 
-XDUT inp vbl en pre fast zref zco ib vdda 0 zc_comp
+XDUT inp vbl en hold pre fast zref zco ib vdda 0 zc_comp
 
 * With PRE low the operating point trims ZREF against the baseline at t = 0. This
 * bench-only 200 pF then holds ZREF through the 2.4 us ramps, which the 30 us loop

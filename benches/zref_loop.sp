@@ -30,6 +30,10 @@ RSRC sigsrc inp 1k
 VEN ensrc 0 PWL(0 0 520n 0 520.5n {pulse*vddd} 656n {pulse*vddd} 656.5n 0)
 REN ensrc en 50
 
+* HOLD from the logic, two clocks after ARM until 0.5 us after CLR
+VHOLD holdsrc 0 PWL(0 0 545n 0 545.5n {pulse*vddd} 1156n {pulse*vddd} 1156.5n 0)
+RHOLD holdsrc hold 50
+
 * start-up order: PRE for 1 us, then FAST for 1 us, then the slow loop
 VPRE presrc 0 PWL(0 {trim*vddd} 1000n {trim*vddd} 1000.5n 0)
 RPRE presrc pre 50
@@ -37,7 +41,7 @@ VFASTDC fastmid 0 {fast*vddd}
 VFAST fastsrc fastmid PWL(0 0 1000n 0 1000.5n {trim*vddd} 2000n {trim*vddd} 2000.5n 0)
 RFAST fastsrc fast 50
 
-XDUT inp vbl en pre fast zref zco ib vdda 0 zc_comp
+XDUT inp vbl en hold pre fast zref zco ib vdda 0 zc_comp
 
 * test current into ZREF for the loop's DC transresistance
 ITEST 0 zref {itest}

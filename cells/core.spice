@@ -5,9 +5,9 @@
 .include zc_comp.spice
 .include arm_latch.spice
 
-.subckt core SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS
+.subckt core SHOUT VBL VTH CLR ZPRE ZFAST ZHOLD ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS
 Xarming SHOUT VTH ARMT IB_ARM VDDA VSS arm_comp
-Xcrossing SHOUT VBL ARM ZPRE ZFAST ZREF ZCO IB_ZC VDDA VSS zc_comp
+Xcrossing SHOUT VBL ARM ZHOLD ZPRE ZFAST ZREF ZCO IB_ZC VDDA VSS zc_comp
 Xlatch ARMT CLR ZCO ARM HIT VDDD VSS arm_latch
 
 * VTH filter. The threshold resistor leaves VTH at 40 kohm, and the arming pair's

@@ -106,8 +106,12 @@ XMU4_13 B4 IB_DAC VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=
 XMU4_14 B4 IB_DAC VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMU4_15 B4 IB_DAC VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* steering switches, on with the gate low; the one that is on works as the
-* group's cascode
+* steering switches, on with the gate low
+* An on switch is no cascode. With its gate at VSS its VSG is the group node's
+* 1.1 V, close to the body-raised threshold, so it runs in weak or moderate
+* inversion with 10 to 320 mV across it, and at code 31 every VTH-side switch is
+* in triode at tt and ff_hot. The units' own output resistance (over 1 Gohm each)
+* holds the current: bit 4 moves by less than 0.2 nA between codes 16 and 31.
 XMSH0 VTH ON0 B0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSL0 VBL OFF0 B0 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSH1 VTH ON1 B1 VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

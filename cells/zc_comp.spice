@@ -1,5 +1,5 @@
 * zero-crossing comparator with its offset-cancelling reference loop
-.subckt zc_comp INP VBL EN PRE FAST ZREF OUT IB VDDA VSS
+.subckt zc_comp INP VBL EN HOLD PRE FAST ZREF OUT IB VDDA VSS
 
 * bias diode, 10 uA
 XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -57,6 +57,10 @@ XM6A cmp pa VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 ad=6.96 as=6.96 pd=48.
 XM6B nmir pb VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XM7A nmir nmir VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XM7B cmp nmir VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 1 uA bleed on each side, so that the idle diode of the level stage does not
+* drift with the time since the last event and move the next edge
+XMKA pa IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKB pb IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * output buffer
 XMI1P zcb cmp VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -64,9 +68,9 @@ XMI1N zcb cmp VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=
 XMI2P OUT zcb VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI2N OUT zcb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ZREF hold capacitor, 3 pF. A 130 k electron pulse swings ZREF by 18 mV through
-* the pair's gate capacitance and ends 11 to 14 uV off, the integrator's share.
-XCZ ZREF VSS sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
+* ZREF hold capacitor, 3 pF, on VBL because the SHOUT baseline follows VBL when
+* the supply moves
+XCZ ZREF VBL sky130_fd_pr__cap_mim_m3_1 W=38.7 L=38.7
 
 * precharge to VBL
 XMPRN ZREF PRE VBL VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -74,10 +78,30 @@ XMPRP ZREF pre_b VBL VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 XMPIP pre_b PRE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPIN pre_b PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* integrator inputs, opened while EN is high so that the integrator's gates do not
-* load the first stage during a decision. The integrator holds its input meanwhile.
-XMSWP p1_sense enbuf p1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSWN n1_sense enbuf n1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Slow integrator inputs, blind from arming (EN) until HOLD falls, half a
+* microsecond after CLR. The sense nodes are opened and shorted together, so a
+* pulse that clips the first stage cannot swing the weak-inversion pair.
+XMBLP1 blank_x EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBLP2 blank_b HOLD blank_x VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBLN1 blank_b EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBLN2 blank_b HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMBIP blank blank_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBIN blank blank_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSWP p1_filter blank p1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSWN n1_filter blank n1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* About 1 Mohm each, always on, for a 150 ns filter with the integrator's gates.
+* Between the pulse clipping the first stage and ARM rising the sense nodes then
+* move only a few tens of mV. A switch this long would dump tens of fC of
+* channel charge on the sense nodes at each edge of blank.
+XMSRP p1_sense VSS p1_filter VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSRN n1_sense VSS n1_filter VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSWS p1_sense blank_b n1_sense VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* fast integrator inputs, on p1 and n1 only during the trim and shorted together
+* otherwise, so that their gates do not load the first stage in a decision
+XMFWP p1_fast fast_b p1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFWN n1_fast fast_b n1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFWS p1_fast FAST n1_fast VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slow tail, about 4 nA: 200 nA from IB, a PMOS mirror of one wide device against
 * five narrow ones in series, and a 3.5:1 NMOS mirror
@@ -112,8 +136,8 @@ XMSMK ZREF slow_cascode slow_drain VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 a
 * Gating its tail or clamping its mirrors left them 0.3 us to come up, and
 * switches in the mirror sources dumped 0.6 mV of charge onto ZREF at turn-off.
 XMFT fast_tail IB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFU fast_up n1_sense fast_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMFD fast_down p1_sense fast_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFU fast_up n1_fast fast_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMFD fast_down p1_fast fast_tail VSS sky130_fd_pr__nfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFUL fast_up fast_up VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMFDL fast_down fast_down VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMFUO fast_out fast_up VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -125,13 +149,12 @@ XMFMD fast_mirror fast_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as
 XMFMO fast_drain fast_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMFMK fast_out fast_cascode fast_drain VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Output switch as a T: with FAST low the middle node sits on VBL, so the switch
-* at ZREF has almost no voltage across it and leaks nothing.
-XMFS1 ZREF FAST fast_middle VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* With FAST low the output sits on VBL, so the switch at ZREF has almost no
+* voltage across it, leaks nothing, and closes onto ZREF without a kick.
+XMFS1 ZREF FAST fast_out VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * half-size dummy on ZREF takes back the channel charge of the first switch
 XMFSX ZREF fast_b ZREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMFS2 fast_middle FAST fast_out VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMFS3 fast_middle fast_b VBL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFS3 fast_out fast_b VBL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFIP fast_b FAST VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFIN fast_b FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends

@@ -63,12 +63,14 @@ RSDI s_sdi SDI 50
 .ends control_pins
 
 * ZREF loop pins of the channel alone, through 50 ohm, in the running state: precharge and fast
-* trim off, so the operating point settles the slow loop
-.subckt loop_pins ZPRE ZFAST
+* trim and hold off, so the operating point settles the slow loop
+.subckt loop_pins ZPRE ZFAST ZHOLD
 VPRE s_pre 0 0
 VFAST s_fast 0 0
+VHOLD s_hold 0 0
 RPRE s_pre ZPRE 50
 RFAST s_fast ZFAST 50
+RHOLD s_hold ZHOLD 50
 .ends loop_pins
 
 * sensor, 12 pF
