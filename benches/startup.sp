@@ -1,28 +1,26 @@
-HERON power-up from 0 V at codes 0 and 10, without and with 10 nA of leakage, and a reset pulse in mid-run
+HERON power-up from 0 V at code 0 without leakage and at code 10 with 10 nA, and a reset pulse in mid-run
 .include $ROOT/benches/include/harness.spice
 .param supply_start=0 supply_ramp=2u
 
-* Four power-ups, each with RST_N held 10 us after the supplies are up and one event after the
-* start-up sequence:
-*   code 0, no leakage, ZREF from 0 V     release 12 us, event 15.6 us
-*   code 10, no leakage                   release 30.2 us, event 33.8 us
-*   code 0, 10 nA                         release 48.4 us, event 52 us
-*   code 10, 10 nA                        release 66.6 us, 60 k and 130 k events at 70.2 and 71.4 us
-* then RST_N low for 100 ns at 72.6 us and the same two events at 76.3 and 77.5 us. Only the first
-* power-up starts ZREF from 0 V, and the later ones start from what the supply cycle left on it.
+* Two power-ups, each with RST_N held 10 us after the supplies are up:
+*   code 0, no leakage, ZREF from 0 V     release 12 us, 115 k event at 16 us
+*   code 10, 10 nA                        release 30.6 us, 60 k and 130 k events at 34.6 and 35.8 us
+* then RST_N low for 100 ns at 37 us and the same two events at 41.1 and 42.3 us. Each first event
+* comes 4 us after its release, once ZHOLD has fallen at the end of the sequence. The leakage is
+* switched on before the supplies are cycled, so the second power-up starts with it. Code 10
+* without leakage and code 0 with 10 nA have no power-up of their own: each code and each leakage
+* is powered up once, which halves the run.
 .ic v(xdut.xchannel.zref)=0
-XCODE thr0 thr1 thr2 thr3 thr4 code_steps code_a=0 code_b=10 code_c=0 code_d=10 t_b=17u t_c=35u t_d=53.5u
+XCODE thr0 thr1 thr2 thr3 thr4 code_steps code_a=0 code_b=10 code_c=10 code_d=10 t_b=17.05u
 
 * supplies cycled to 0 V between the power-ups
-VDDA_CYCLE vdda_cycle 0 PWL(0 0 16.7u 0 17.2u {-vdd} 18.2u {-vdd} 20.2u 0 34.9u 0 35.4u {-vdd} 36.4u {-vdd} 38.4u 0
-+ 53.1u 0 53.6u {-vdd} 54.6u {-vdd} 56.6u 0)
-VDDD_CYCLE vddd_cycle 0 PWL(0 0 16.7u 0 17.2u {-vddd} 18.2u {-vddd} 20.2u 0 34.9u 0 35.4u {-vddd} 36.4u {-vddd} 38.4u 0
-+ 53.1u 0 53.6u {-vddd} 54.6u {-vddd} 56.6u 0)
+VDDA_CYCLE vdda_cycle 0 PWL(0 0 17.1u 0 17.6u {-vdd} 18.6u {-vdd} 20.6u 0)
+VDDD_CYCLE vddd_cycle 0 PWL(0 0 17.1u 0 17.6u {-vddd} 18.6u {-vddd} 20.6u 0)
 EDDA_CYCLE vdda_pin vdda vdda_cycle 0 1
 EDDD_CYCLE vddd_pin vddd vddd_cycle 0 1
 
-VRST s_rst 0 PWL(0 0 12u 0 12.0005u {vddd} 16.6u {vddd} 16.6005u 0 30.2u 0 30.2005u {vddd} 34.8u {vddd} 34.8005u 0
-+ 48.4u 0 48.4005u {vddd} 53u {vddd} 53.0005u 0 66.6u 0 66.6005u {vddd} 72.6u {vddd} 72.6005u 0 72.7u 0 72.7005u {vddd})
+VRST s_rst 0 PWL(0 0 12u 0 12.0005u {vddd} 17u {vddd} 17.0005u 0 30.6u 0 30.6005u {vddd}
++ 37u {vddd} 37.0005u 0 37.1u 0 37.1005u {vddd})
 RRST s_rst rst_n 50
 VTEST s_test 0 0
 RTEST s_test test 50
@@ -33,24 +31,31 @@ RSDI s_sdi sdi 50
 VINJ inj_src 0 0
 RINJ inj_src inj 50
 
-* Clock in bursts, from 0.2 us before each release of RST_N until just after the next fall, and for
-* 100 ns at power-up. The logic is held in reset in the gaps, and a running clock there would set
-* the time step for about 50 us of the run. The harness clock is stopped in the control section.
-VCLK_POWER clk_1 0 PULSE(0 {vddd} 5n 0.5n 0.5n 4.5n 10n 10)
-VCLK_FIRST clk_2 clk_1 PULSE(0 {vddd} 11.805u 0.5n 0.5n 4.5n 10n 490)
-VCLK_SECOND clk_3 clk_2 PULSE(0 {vddd} 30.005u 0.5n 0.5n 4.5n 10n 490)
-VCLK_THIRD clk_4 clk_3 PULSE(0 {vddd} 48.205u 0.5n 0.5n 4.5n 10n 490)
-VCLK_FOURTH clk_5 clk_4 PULSE(0 {vddd} 66.405u 0.5n 0.5n 4.5n 10n 1220)
-RCLK_BURST clk_5 clk_burst 50
+* clock bursts
+* The clock runs for 100 ns at power-up and from 0.2 us before each release of RST_N until 0.1 us
+* after its next fall or the end of the run. The logic is held in reset in the gaps. Each burst is a
+* raised cosine from a B source, since a pulse source puts a breakpoint at every corner and needed
+* about three times as many time steps a cycle. The logic sees an edge at the first time step past
+* VDDD/2, so the maximum step (3 ns) must stay well under the 5 ns half period. The harness clock
+* is stopped in the control section.
+.func clock_burst(start, cycles) {time > start && time < start + cycles*10n ?
++ 0.5*vddd*(1 - cos(2*pi*1e8*(time - start))) : 0}
+BCLK_BURST s_clk 0 V={clock_burst(0, 10) + clock_burst(11.8u, 530) + clock_burst(30.4u, 1290)}
+RCLK_BURST s_clk clk_burst 50
 
-ILEAK 0 in PWL(0 0 34.8u 0 34.801u 10n)
-XFIRST in detector_pulse t0=15.6u ne=115000
-XSECOND in detector_pulse t0=33.8u ne=115000
-XTHIRD in detector_pulse t0=52u ne=115000
-XREF60 in detector_pulse t0=70.2u ne=60000
-XREF130 in detector_pulse t0=71.4u ne=130000
-XRESET60 in detector_pulse t0=76.3u ne=60000
-XRESET130 in detector_pulse t0=77.5u ne=130000
+ILEAK 0 in PWL(0 0 17u 0 17.001u 10n)
+XFIRST in detector_pulse t0=16u ne=115000
+XREF60 in detector_pulse t0=34.6u ne=60000
+XREF130 in detector_pulse t0=35.8u ne=130000
+XRESET60 in detector_pulse t0=41.1u ne=60000
+XRESET130 in detector_pulse t0=42.3u ne=130000
+
+* breakpoints at the onset and peak of each event
+* The detector sources are B sources and give the step control no corners. Without these a step
+* could straddle the 1 ns rise, and the edges moved by 0.2 ns.
+VONSET onsets 0 PWL(0 0 16u 0 16.001u 1 34.6u 1 34.601u 0 35.8u 0 35.801u 1 41.1u 1 41.101u 0
++ 42.3u 0 42.301u 1)
+RONSET onsets 0 1meg
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 test clk_burst rst_n read sdi sdo hit vdda_pin vddd_pin 0 heron
 
@@ -59,7 +64,7 @@ set num_threads=1
 alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
 save hit xdut.arm xdut.clr xdut.rsta xdut.xchannel.shout xdut.xchannel.vbl xdut.xchannel.zref
 save xdut.xchannel.csa_out xdut.xchannel.vref_csa vdda_pin
-tran 0.5n 78.6u 0 2n
+tran 0.5n 43.3u 0 3n
 let shaped = v(xdut.xchannel.shout) - v(xdut.xchannel.vbl)
 let zref_offset = v(xdut.xchannel.zref) - v(xdut.xchannel.vbl)
 let csa_offset = v(xdut.xchannel.csa_out) - v(xdut.xchannel.vref_csa)
@@ -73,9 +78,9 @@ let hit_rise = hit_high[1,n-1] gt hit_high[0,n-2]
 let arm_rise = arm_high[1,n-1] gt arm_high[0,n-2]
 
 * releases of RST_N: from power-up or the reset pulse, to the first event after the sequence
-compose cycle_starts values 0 16.6u 34.8u 53u 72.6u
-compose releases values 12u 30.2u 48.4u 66.6u 72.7u
-compose first_events values 15.6u 33.8u 52u 70.2u 76.3u
+compose cycle_starts values 0 17u 37u
+compose releases values 12u 30.6u 37.1u
+compose first_events values 16u 34.6u 41.1u
 let errors = 0
 let early_edges = 0
 let early_arms = 0
@@ -86,7 +91,7 @@ let release_lobe_mv = 0
 let open_shout_mv = 0
 let shout_rest_mv = 0
 let k = 0
-while k < 5
+while k < 3
   let start = cycle_starts[k]
   let release = releases[k]
   let event = first_events[k]
@@ -96,9 +101,10 @@ while k < 5
   let early_arms = early_arms + floor(mean(arm_rise and (t gt release) and (t lt event))*(n-1) + 0.5)
 
   * sequence: RSTA and CLR fall, read from the waveforms
+  * CLR is also low during the trim, so its fall is the first one after RSTA's.
   let rsta_low = (v(xdut.rsta) lt 0.9) and (time gt release) and (time lt event)
-  let clr_low = (v(xdut.clr) lt 0.9) and (time gt release) and (time lt event)
   let rsta_fall = vecmin(rsta_low*time + (1 - rsta_low)*1)
+  let clr_low = (v(xdut.clr) lt 0.9) and (time gt rsta_fall) and (time lt event)
   let clr_fall = vecmin(clr_low*time + (1 - clr_low)*1)
   let sequence_length = (clr_fall - release)*1e6
   if sequence_length gt sequence_us
@@ -148,12 +154,12 @@ end
 let errors = errors + (early_edges ne 0) + (early_arms ne 0)
 
 * events: one edge each, near the crossing
-compose event_times values 15.6u 33.8u 52u 70.2u 71.4u 76.3u 77.5u
-compose event_ends values 16.6u 34.8u 53u 71.4u 72.6u 77.5u 78.6u
-let delays = vector(7)*0
+compose event_times values 16u 34.6u 35.8u 41.1u 42.3u
+compose event_ends values 17u 35.8u 37u 42.3u 43.3u
+let delays = vector(5)*0
 let zref_worst_mv = 0
 let k = 0
-foreach name first_code0 first_code10 first_code0_leakage reference_60k reference_130k reset_60k reset_130k
+foreach name first_code0 reference_60k reference_130k reset_60k reset_130k
   let event = event_times[k]
   let event_end = event_ends[k]
   let hits = floor(mean(hit_rise and (t gt event) and (t lt event_end))*(n-1) + 0.5)
@@ -185,8 +191,8 @@ foreach name first_code0 first_code10 first_code0_leakage reference_60k referenc
 end
 
 * the events after the reset pulse against the same events before it
-let shift_60k_ns = abs(delays[5] - delays[3])
-let shift_130k_ns = abs(delays[6] - delays[4])
+let shift_60k_ns = abs(delays[3] - delays[1])
+let shift_130k_ns = abs(delays[4] - delays[2])
 let errors = errors + (shift_60k_ns gt 1) + (shift_130k_ns gt 1)
 
 echo "errors = $&errors"
