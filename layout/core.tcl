@@ -8,8 +8,10 @@ set track_width 0.4
 set stub_width 0.28
 set riser_width 0.4
 
+# A half-grid edge must round up even when float error leaves it just under
+# the half, or a via cut comes out 0.255 um tall.
 proc um {v} {
-    return [format %.3fum [expr {round($v * 200.0) / 200.0}]]
+    return [format %.3fum [expr {round($v * 200.0 + 1e-6) / 200.0}]]
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -97,7 +99,7 @@ proc fingers {name} {
 }
 
 # Block nets are scoped by the block's name; nets between blocks keep theirs.
-set shared {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF VDDA VDDD VSS ARMT ZCO}
+set shared {SHOUT VBL VTH CLR ZPRE ZFAST ZHOLD ARM HIT ZREF VDDA VDDD VSS ARMT ZCO}
 set scope ""
 set renamed {}
 
@@ -269,25 +271,39 @@ proc local_riser {net x chans} {
 # tracks that leave their channel's column, left out of its shields' extent
 set through {}
 
+# VBL shields ZREF on both sides, so its own track runs the channel's width too.
+set full_width {VBL}
+
+proc channel_extent {ch} {
+    global span through
+    set xs {}
+    foreach other [array names span $ch,*] {
+        if {$other in $through} continue
+        lappend xs {*}$span($other)
+    }
+    set xs [lsort -real $xs]
+    return [list [lindex $xs 0] [lindex $xs end]]
+}
+
 proc draw_tracks {} {
-    global span chan track_width shields through
+    global span chan track_width shields full_width
     foreach key [array names span] {
-        set xs [lsort -real $span($key)]
+        lassign [split $key ,] ch net
+        set xs $span($key)
+        if {$net in $full_width} {
+            lappend xs {*}[channel_extent $ch]
+        }
+        set xs [lsort -real $xs]
         set y $chan($key)
-        strap m3 [lindex [split $key ,] 1] [expr {[lindex $xs 0] - 0.35}] [expr {$y - $track_width / 2}] \
+        strap m3 $net [expr {[lindex $xs 0] - 0.35}] [expr {$y - $track_width / 2}] \
             [expr {[lindex $xs end] + 0.35}] [expr {$y + $track_width / 2}]
     }
     foreach key [array names shields] {
         lassign [split $key ,] ch net
-        set xs {}
-        foreach other [array names span $ch,*] {
-            if {$other in $through} continue
-            lappend xs {*}$span($other)
-        }
-        set xs [lsort -real $xs]
+        lassign [channel_extent $ch] x1 x2
         foreach y $shields($key) {
-            strap m3 $net [expr {[lindex $xs 0] - 0.35}] [expr {$y - $track_width / 2}] \
-                [expr {[lindex $xs end] + 0.35}] [expr {$y + $track_width / 2}]
+            strap m3 $net [expr {$x1 - 0.35}] [expr {$y - $track_width / 2}] \
+                [expr {$x2 + 0.35}] [expr {$y + $track_width / 2}]
         }
     }
 }
@@ -586,6 +602,7 @@ set zc_sizes {
     M3    {3 0.15 1}
     MS    {3 0.15 1}
     M4    {2 0.35 1}
+    MK    {1 2 1}
     M7    {3 0.5 2}
     MEN   {0.5 0.15 1}
     MI1N  {0.5 0.15 1}
@@ -595,6 +612,9 @@ set zc_sizes {
     MI1P  {1 0.15 1}
     MI2P  {2 0.15 1}
     MSW   {0.42 0.15 1}
+    MSR   {0.42 20 1}
+    MBLP  {1 0.15 1}
+    MBLN  {0.5 0.15 1}
 }
 set zc_load1_length 15.3
 set zc_load2_length 12.715
@@ -613,7 +633,6 @@ set loop_sizes {
     MFM   {8 1 1}
     MFS1  {0.84 0.15 1}
     MFSX  {0.42 0.15 1}
-    MFS2  {1 0.15 1}
     MFS3  {0.42 0.15 1}
     MFIN  {0.5 0.15 1}
     MPIN  {0.5 0.15 1}
@@ -653,7 +672,7 @@ proc draw_zc {x0} {
     wire zc_bias_g {zcMB {g IB} zcMT1 {g IB} zcMT2 {g IB} zcMT3 {g IB} zcMT4 {g IB}}
 
     # first-stage pair, ABBA with dummies, gates down and drains up to the loads
-    channel_here zc_pair_g {VSS SHOUT VSS ZREF VSS}
+    channel_here zc_pair_g {VSS SHOUT VSS VBL ZREF VBL}
     set ring [mos_row $x0 [list \
         [zc_spec zcD1 M1 $lvt] [zc_spec zcM1P1 M1 $lvt] [zc_spec zcM1N1 M1 $lvt] \
         [zc_spec zcM1N2 M1 $lvt] [zc_spec zcM1P2 M1 $lvt] [zc_spec zcD2 M1 $lvt]]]
@@ -667,33 +686,41 @@ proc draw_zc {x0} {
         zcD1 {g VSS} zcD2 {g VSS} zcM1P1 {g SHOUT} zcM1P2 {g SHOUT} zcM1N1 {g ZREF} zcM1N2 {g ZREF}
     }
 
-    # loads of both stages (ABBA) with the loop's sense switches between them,
+    # loads of both stages (ABBA) with the loop's input switches between them,
     # and the Widlar degeneration
-    channel_here zc_load_b {VSS p1_sense n1_sense degen a_mid b_mid VSS n1 VDDA p1 VSS}
+    channel_here zc_load_b {VSS p1_filter n1_filter p1_fast n1_fast degen a_mid b_mid VSS n1 VDDA p1 VSS}
     set base $cursor
-    set ring [mos_row [expr {$x0 + 14.0}] [list [zc_spec zcMSWP MSW $p] [zc_spec zcMSWN MSW $p]]]
+    # Each side's two switches face each other across its p1 or n1 column. The
+    # n1 pair comes first, because p1's riser is nearer the row.
+    set ring [mos_row [expr {$x0 + 14.0}] [list \
+        [zc_spec zcMSWN MSW $p] [zc_spec zcMFWN MSW $p] [zc_spec zcMFWP MSW $p] [zc_spec zcMSWP MSW $p]]]
     tie_ring $ring zc_load_b VDDA
     set top $cursor
     set cursor $base
+    # the fast inputs' shorting switch, where their tracks pass on the way to the field
+    set ring [mos_row [expr {$x0 + 39.2}] [list [zc_spec zcMFWS MSW $p]]]
+    tie_ring $ring zc_load_b VDDA
+    set cursor $base
     res_band [list \
         [list [expr {$x0 + 5.0}] 0.69 $zc_load1_length {zcRD1 zcR1P1 zcR1N1 zcR1N2 zcR1P2 zcRD2}] \
-        [list [expr {$x0 + 18.0}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
-        [list [expr {$x0 + 28.0}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
+        [list [expr {$x0 + 21.2}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
+        [list [expr {$x0 + 29.6}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
     set cursor [expr {max($cursor, $top)}]
-    channel_here zc_load_t {VSS b2 VSS a2 VSS VDDA p_mid n_mid degen_mid enbuf}
+    channel_here zc_load_t {VSS b2 VSS a2 VSS p_mid n_mid VDDA degen_mid|blank|ZFAST fast_b}
     wire zc_load_b {
         zcRD1 {b VSS} zcRD2 {b VSS} zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
         zcR1P1 {b VDDA} zcR1P2 {b p1} zcR1N1 {b VDDA} zcR1N2 {b n1}
         zcR2A1 {b a_mid} zcR2A2 {b a_mid} zcR2B1 {b b_mid} zcR2B2 {b b_mid}
         zcRG1 {b degen} zcRG2 {b VSS}
-        zcMSWP {d p1_sense s p1} zcMSWN {d n1_sense s n1}
+        zcMSWN {d n1_filter s n1} zcMFWN {d n1 s n1_fast} zcMFWP {d p1_fast s p1} zcMSWP {d p1 s p1_filter}
+        zcMFWS {d p1_fast s n1_fast}
     }
     wire zc_load_t {
         zcRD1 {t VSS} zcRD2 {t VSS} zcRD3 {t VSS} zcRD4 {t VSS} zcRD5 {t VSS} zcRD6 {t VSS}
         zcR1P1 {t p_mid} zcR1P2 {t p_mid} zcR1N1 {t n_mid} zcR1N2 {t n_mid}
         zcR2A1 {t VDDA} zcR2A2 {t a2} zcR2B1 {t VDDA} zcR2B2 {t b2}
         zcRG1 {t degen_mid} zcRG2 {t degen_mid}
-        zcMSWP {g enbuf} zcMSWN {g enbuf}
+        zcMSWP {g blank} zcMSWN {g blank} zcMFWP {g fast_b} zcMFWN {g fast_b} zcMFWS {g ZFAST}
     }
 
     # second-stage pair (ABBA), latch pair and hold steering, gates down to
@@ -712,36 +739,52 @@ proc draw_zc {x0} {
     }
 
     # Level stage: its nmos row sits upside down over the logic row's drain
-    # channel, each device under its pmos, with gates down and drains up.
+    # channel, each device under its pmos, with gates down and drains up. The
+    # bleeds sit left of the pair, clear of the pmos stubs, and being long
+    # they take their gates up as well.
     set pmos [list \
         [zc_spec zcM5A M5 $p] [zc_spec zcM5B M5 $p] [zc_spec zcM6B M5 $p] [zc_spec zcM6A M5 $p] \
         [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]
     lassign [row_centres [expr {$x0 + 25.0}] $pmos] x5a x5b x6b x6a xi1 xi2
-    channel_here zc_logic_t {VSS a2 VSS b2 VSS tail2 steer tail3 enb enbuf nmir|zcb VSS cmp}
-    set ring [mos_row [expr {$x0 + 26.0}] [list \
+    channel_here zc_logic_t {VSS a2 VSS b2 VSS tail2 steer tail3 enb enbuf nmir|zcb|blank_b VSS cmp|ZHOLD ARM}
+    set base $cursor
+    set ring [mos_row $x0 [list \
+        [zc_spec zcMBLN1 MBLN $n] [zc_spec zcMBLN2 MBLN $n] [zc_spec zcMBIN MBLN $n]]]
+    tie_ring $ring zc_logic_t VSS
+    set top $cursor
+    set cursor $base
+    set ring [mos_row [expr {$x0 + 19.2}] [list \
+        [zc_spec zcMKA MK $n [expr {$x5a - 5.88}]] [zc_spec zcMKB MK $n [expr {$x5a - 2.5}]] \
         [zc_spec zcM4A M4 $n [expr {$x5a + 0.97}]] [zc_spec zcM4B M4 $n [expr {$x5a + 2.7}]] \
         [zc_spec zcM7A M7 $n $x6b] [zc_spec zcM7B M7 $n $x6a] \
         [zc_spec zcMI1N MI1N $n $xi1] [zc_spec zcMI2N MI2N $n $xi2]]]
     tie_ring $ring zc_logic_t VSS
+    set cursor [expr {max($cursor, $top)}]
     wire zc_logic_t {
         zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
         zcM2A1 {d tail2 s a2} zcM2A2 {d tail2 s a2} zcM2B1 {d tail2 s b2} zcM2B2 {d tail2 s b2}
         zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
         zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
         zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMI1N {g cmp} zcMI2N {g zcb}
+        zcMBLN1 {g ARM} zcMBLN2 {g ZHOLD} zcMBIN {g blank_b}
     }
     # Both rows' drains meet in one channel. An nmos stub rises from below and
     # a pmos stub drops from above at nearly the same x, so every net that only
     # the nmos reach lies below the shared nets and every pmos-only net above.
-    channel_here zc_level_d {VSS tail4 pa|nmir|zcb VSS pb|cmp|ZCO VDDA enb enbuf}
+    channel_here zc_level_d {IB VSS tail4 pa|nmir|zcb|blank_b VSS pb|cmp|ZCO|blank VDDA enb enbuf blank_x}
     wire zc_level_d {
+        zcMKA {d VSS s pa g IB} zcMKB {d VSS s pb g IB}
         zcM4A {d pa s tail4} zcM4B {d pb s tail4} zcM7A {d VSS s nmir} zcM7B {d VSS s cmp}
         zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
+        zcMBLN1 {d blank_b s VSS} zcMBLN2 {d blank_b s VSS} zcMBIN {d blank s VSS}
     }
 
-    # enable inverters on the left, the level stage's mirrors and the buffer
+    # enable inverters and the blanking gate on the left, the level stage's
+    # mirrors and the buffer
     set base $cursor
-    set ring [mos_row $x0 [list [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p]]]
+    set ring [mos_row $x0 [list \
+        [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p] \
+        [zc_spec zcMBLP1 MBLP $p] [zc_spec zcMBLP2 MBLP $p] [zc_spec zcMBIP MBLP $p]]]
     tie_ring $ring zc_level_d VDDA
     set top $cursor
     set cursor $base
@@ -751,12 +794,27 @@ proc draw_zc {x0} {
     wire zc_level_d {
         zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d VDDA s pa} zcM5B {d VDDA s pb}
         zcM6A {d VDDA s cmp} zcM6B {d VDDA s nmir} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
+        zcMBLP1 {d VDDA s blank_x} zcMBLP2 {d blank_x s blank_b} zcMBIP {d blank s VDDA}
     }
-    channel_here zc_pmos_g {VSS ARM enb pb|cmp VSS pa|zcb}
+    channel_here zc_pmos_g {VSS ARM enb pb|cmp VSS pa|zcb ZHOLD blank_b}
     wire zc_pmos_g {
         zcMENP {g ARM} zcMEBP {g enb} zcM5A {g pa} zcM5B {g pb} zcM6A {g pa} zcM6B {g pb}
-        zcMI1P {g cmp} zcMI2P {g zcb}
+        zcMI1P {g cmp} zcMI2P {g zcb} zcMBLP1 {g ARM} zcMBLP2 {g ZHOLD} zcMBIP {g blank_b}
     }
+
+    # Sense filter and the sense nodes' shorting switch, at the top of the
+    # column. The filter devices are matched, so they sit side by side in one
+    # orientation.
+    channel_here zc_filter_sd {p1_filter n1_filter VSS p1_sense n1_sense VDDA}
+    set ring [mos_row $x0 [list \
+        [zc_spec zcMSWS MSW $p] [zc_spec zcMSRP MSR $p] [zc_spec zcMSRN MSR $p]]]
+    tie_ring $ring zc_filter_sd VDDA
+    channel_here zc_filter_g {blank_b}
+    wire zc_filter_sd {
+        zcMSWS {d p1_sense s n1_sense}
+        zcMSRP {d p1_sense s p1_filter g VSS} zcMSRN {d n1_sense s n1_filter g VSS}
+    }
+    wire zc_filter_g {zcMSWS {g blank_b}}
 
     # risers of the fast nets over their own devices, a VSS riser between the
     # two sides of each differential pair
@@ -773,6 +831,11 @@ proc draw_zc {x0} {
     local_riser nmir [expr {$dev(zcM7A,x) + 1.27}] {zc_logic_t zc_level_d}
     local_riser cmp [expr {$dev(zcM7B,x) + 1.52}] {zc_logic_t zc_level_d zc_pmos_g}
     local_riser zcb [expr {$dev(zcMI1N,x) + 0.78}] {zc_logic_t zc_level_d zc_pmos_g}
+
+    # blanking gate's nets at the column's left edge
+    local_riser blank_b [expr {$x0 + 0.4}] {zc_logic_t zc_level_d zc_pmos_g zc_filter_g}
+    local_riser blank [expr {$x0 + 1.2}] {zc_load_t zc_level_d}
+    local_riser ZHOLD [expr {$x0 + 2.0}] {zc_logic_t zc_pmos_g}
 }
 
 proc draw_loop {x0} {
@@ -793,7 +856,7 @@ proc draw_loop {x0} {
     wire loop_n1_g {lpMRN {g IB} lpMFT {g IB} lpMRD {g slow_bias} lpMST {g slow_bias}}
 
     # slow integrator pair and its cascoded mirror
-    channel_here loop_n2_sd {VSS ZREF VSS slow_tail slow_up slow_down slow_mirror slow_drain slow_cascode}
+    channel_here loop_n2_sd {VBL ZREF VBL VSS slow_tail slow_up slow_down slow_mirror slow_drain slow_cascode}
     set ring [mos_row $x0 [list \
         [loop_spec lpMSU MSI $n] [loop_spec lpMSD MSI $n] [loop_spec lpMSMD MSM $n] [loop_spec lpMSMO MSM $n] \
         [loop_spec lpMSMC MSC $n] [loop_spec lpMSMK MSC $n]]]
@@ -809,26 +872,27 @@ proc draw_loop {x0} {
         lpMSMC {g slow_cascode} lpMSMK {g slow_cascode}
     }
 
-    # fast integrator, its mirror, the output T switch and the precharge switch
-    channel_here loop_n3_sd {VSS ZREF VSS VBL VSS fast_tail fast_up fast_down fast_mirror fast_drain fast_cascode fast_out fast_middle fast_b pre_b}
+    # fast integrator, its mirror, the output switch with its VBL clamp and the
+    # precharge switch
+    channel_here loop_n3_sd {VBL ZREF VBL VSS fast_tail fast_up fast_down fast_mirror fast_drain fast_cascode fast_out fast_b pre_b}
     set ring [mos_row $x0 [list \
         [loop_spec lpMFU MFI $n] [loop_spec lpMFD MFI $n] [loop_spec lpMFMD MFM $n] [loop_spec lpMFMO MFM $n] \
         [loop_spec lpMFMC MFM $n] [loop_spec lpMFMK MFM $n] [loop_spec lpMFS1 MFS1 $lvt] \
-        [loop_spec lpMFSX MFSX $lvt] [loop_spec lpMFS2 MFS2 $lvt] [loop_spec lpMFS3 MFS3 $n] \
+        [loop_spec lpMFSX MFSX $lvt] [loop_spec lpMFS3 MFS3 $n] \
         [loop_spec lpMFIN MFIN $n] [loop_spec lpMPIN MPIN $n] [loop_spec lpMPRN MPRN $n]]]
     tie_ring $ring loop_n3_sd VSS
-    channel_here loop_n3_g {VSS n1_sense VSS p1_sense VSS fast_mirror fast_cascode ZFAST fast_b ZPRE}
+    channel_here loop_n3_g {VSS n1_fast VSS p1_fast VSS fast_mirror fast_cascode ZFAST fast_b ZPRE}
     wire loop_n3_sd {
         lpMFU {d fast_up s fast_tail} lpMFD {d fast_down s fast_tail}
         lpMFMD {d fast_mirror s VSS} lpMFMO {d fast_drain s VSS}
         lpMFMC {d fast_cascode s fast_mirror} lpMFMK {d fast_out s fast_drain}
-        lpMFS1 {d ZREF s fast_middle} lpMFSX {d ZREF s ZREF} lpMFS2 {d fast_middle s fast_out}
-        lpMFS3 {d fast_middle s VBL} lpMFIN {d fast_b s VSS} lpMPIN {d pre_b s VSS} lpMPRN {d ZREF s VBL}
+        lpMFS1 {d ZREF s fast_out} lpMFSX {d ZREF s ZREF} lpMFS3 {d fast_out s VBL}
+        lpMFIN {d fast_b s VSS} lpMPIN {d pre_b s VSS} lpMPRN {d ZREF s VBL}
     }
     wire loop_n3_g {
-        lpMFU {g n1_sense} lpMFD {g p1_sense} lpMFMD {g fast_mirror} lpMFMO {g fast_mirror}
+        lpMFU {g n1_fast} lpMFD {g p1_fast} lpMFMD {g fast_mirror} lpMFMO {g fast_mirror}
         lpMFMC {g fast_cascode} lpMFMK {g fast_cascode} lpMFS1 {g ZFAST} lpMFSX {g fast_b}
-        lpMFS2 {g ZFAST} lpMFS3 {g fast_b} lpMFIN {g ZFAST} lpMPIN {g ZPRE} lpMPRN {g ZPRE}
+        lpMFS3 {g fast_b} lpMFIN {g ZFAST} lpMPIN {g ZPRE} lpMPRN {g ZPRE}
     }
 
     # slow tail reference: one wide device against five narrow ones in series
@@ -848,7 +912,7 @@ proc draw_loop {x0} {
     }
 
     # slow integrator loads and outputs, each output beside its diode
-    channel_here loop_p2_sd {VDDA slow_up slow_down slow_cascode VSS ZREF VSS}
+    channel_here loop_p2_sd {VDDA slow_up slow_down slow_cascode VBL ZREF VBL}
     set ring [mos_row $x0 [list \
         [loop_spec lpMSUO MSO $p] [loop_spec lpMSUL MSL $p] [loop_spec lpMSDL MSL $p] [loop_spec lpMSDO MSO $p]]]
     tie_ring $ring loop_p2_sd VDDA
@@ -859,7 +923,7 @@ proc draw_loop {x0} {
     wire loop_p2_g {lpMSUO {g slow_up} lpMSUL {g slow_up} lpMSDL {g slow_down} lpMSDO {g slow_down}}
 
     # fast integrator loads and outputs, precharge pmos and the two inverters
-    channel_here loop_p3_sd {VDDA fast_up fast_down fast_out fast_cascode pre_b fast_b VSS ZREF VSS VBL VSS}
+    channel_here loop_p3_sd {VDDA fast_up fast_down fast_out fast_cascode pre_b fast_b VBL ZREF VBL}
     set ring [mos_row $x0 [list \
         [loop_spec lpMFUO MFO $p] [loop_spec lpMFUL MFL $p] [loop_spec lpMFDL MFL $p] [loop_spec lpMFDO MFO $p] \
         [loop_spec lpMPRP MPRP $p] [loop_spec lpMPIP MPIP $p] [loop_spec lpMFIP MFIP $p]]]
@@ -875,10 +939,10 @@ proc draw_loop {x0} {
     }
 
     # reference hold capacitor
-    channel_here zref_cap {VSS ZREF VSS}
+    channel_here zref_cap {VBL ZREF VBL}
     mim CZ $x0 $zref_cap_size
     cap_tap CZ top zref_cap ZREF
-    cap_tap CZ bottom zref_cap VSS
+    cap_tap CZ bottom zref_cap VBL
 }
 
 # arming and hit latches with the HIT driver, on VDDD
@@ -959,7 +1023,8 @@ proc draw_latch {x0} {
 }
 
 # Every net with tracks in more than one channel gets one met4 riser in the
-# field. The shielded nets come first, each between VSS risers.
+# field. The shielded nets come first, each between VSS risers, and ZREF
+# between VBL risers.
 proc riser_field {x0 columns order} {
     global span chan chan_column local_nets
     set where {}
@@ -991,7 +1056,7 @@ proc riser_field {x0 columns order} {
     return $x
 }
 
-set ports {SHOUT VBL VTH CLR ZPRE ZFAST ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS}
+set ports {SHOUT VBL VTH CLR ZPRE ZFAST ZHOLD ARM HIT ZREF IB_ARM IB_ZC VDDA VDDD VSS}
 
 # Floor plan, left to right: the reference loop with its capacitor, a riser
 # field, the zero-crossing comparator, its field, the field of the right-hand
@@ -1003,7 +1068,7 @@ load core
 box values 0 0 0 0
 
 set loop_x 0.0
-set loop_field 44.0
+set loop_field 43.2
 set zc_x 66.0
 set zc_field 113.0
 set right_field 136.0
@@ -1012,8 +1077,10 @@ set right_x 160.0
 set column bridge
 set scope zc
 set renamed {IB IB_ZC}
+# The bridge's top track lies one pitch under the columns' first tracks, so
+# another bridge track means starting the bridge a pitch lower.
 set cursor -12.0
-channel_here bridge {VSS SHOUT VSS VBL VSS ZREF VSS VDDA ARM IB p1_sense n1_sense}
+channel_here bridge {VSS SHOUT VSS VBL ZREF VBL VDDA ARM fast_b ZFAST p1_fast n1_fast IB p1_sense n1_sense}
 
 set column loop
 set cursor 0
@@ -1031,7 +1098,7 @@ set scope latch
 set renamed {}
 # Keep the latch rows where the level stage's ZCO track passes between their
 # channels.
-set cursor [expr {max($cursor, 92.6)}]
+set cursor [expr {max($cursor, 96.6)}]
 draw_latch $right_x
 set scope core
 channel_here vth_cap {VSS VTH VSS VBL VSS}
@@ -1039,9 +1106,13 @@ mim CVTH $right_x 30
 cap_tap CVTH top vth_cap VTH
 cap_tap CVTH bottom vth_cap VBL
 
+# The sense and filter risers share 90 um of height, and coupling between them
+# would bypass the 1 Mohm, so a VSS riser lies between them. Another
+# keeps the ARM riser off the filter ends. In the loop's field the sense
+# risers stand between VSS and IB_ZC, away from the fast inputs.
 set ends [list \
-    [riser_field $loop_field loop {VSS ZREF VSS VBL VSS}] \
-    [riser_field $zc_field zc {VSS SHOUT VSS ZREF VSS}] \
+    [riser_field $loop_field loop {VBL ZREF VBL VSS zc_p1_sense zc_n1_sense}] \
+    [riser_field $zc_field zc {VSS SHOUT VSS VBL ZREF VBL zc_p1_sense zc_n1_sense VSS zc_n1_filter zc_p1_filter VSS}] \
     [riser_field $right_field right {VSS SHOUT VSS VTH VSS VBL VSS}]]
 puts "riser fields end at $ends"
 set overlap [expr {[lindex $ends 0] > $zc_x - 0.5 || [lindex $ends 1] > $right_field - 0.5 \

@@ -10,17 +10,18 @@ The picture shows n-well, diffusion, poly, li1, met1 to met4 and the MIM layer (
 
 ## Floor plan
 
-The core is about 192 by 190 um and has three columns of rows, each with a riser field on its
+The core is about 192 by 188 um and has three columns of rows, each with a riser field on its
 right-hand side (the arming column has its field on the left).
 
 | Column | Rows, from the bottom up |
 |---|---|
-| reference loop | slow and fast tail bias, slow integrator pair and mirror, fast integrator with its mirror, the T switch and the precharge switch, the PMOS of the slow tail reference, the slow loads, the fast loads with the inverters, the ZREF capacitor (38.7 um) |
-| zero-crossing comparator | bias mirror and tails, input pair, loads of both stages with the loop's sense switches between them and the Widlar degeneration, second-stage pair with the latch pair and hold steering, the level stage's NMOS row, then its PMOS row (mirrors and buffer) beside the enable inverters |
+| reference loop | slow and fast tail bias, slow integrator pair and mirror, fast integrator with its mirror, the output switch with its VBL clamp and the precharge switch, the PMOS of the slow tail reference, the slow loads, the fast loads with the inverters, the ZREF capacitor (38.7 um, bottom plate on VBL) |
+| zero-crossing comparator | bias mirror and tails, input pair, loads of both stages with the loop's four input switches between them, the Widlar degeneration with the fast inputs' shorting switch beside it, second-stage pair with the latch pair and hold steering, the level stage's NMOS row with the two bleeds beside the NMOS of the blanking gate, then its PMOS row (mirrors and buffer) beside the enable inverters and the PMOS of the blanking gate, and at the top the two sense filter devices with the sense nodes' shorting switch |
 | arming comparator and latches | bias and both tails, the second stage's PMOS row and its NMOS row, input pair, loads, then the arming and hit latches and the VTH capacitor |
 
 The bridge channel under all three columns joins the nets that pass between them (SHOUT,
-VBL, ZREF, ARM, IB_ZC, the sense nodes and the supplies).
+VBL, ZREF, ARM, ZFAST, IB_ZC, fast_b, the sense nodes, the fast integrator's inputs and the
+supplies).
 
 ## Routing
 
@@ -32,8 +33,12 @@ whose tracks lie in more than one channel gets a vertical met4 riser in its colu
 Names inside a block are scoped by the block (for example `zc_p1`), so the blocks' nets never
 meet by name. Two nets that do not overlap along a channel may share one track height.
 
-SHOUT, VBL, VTH and ZREF have a VSS track on each side in every channel, and VSS risers on
-each side in the fields. The latch nets and CLR stay in the right column and its field.
+SHOUT and VTH have a VSS track on each side in every channel, and VSS risers on each side in
+the fields. ZREF has VBL on each side instead, in every channel including the capacitor's and
+in both fields, because capacitance from ZREF to VSS turns a supply step into a shift of the
+crossing while capacitance to VBL does not. The capacitor's bottom plate is on VBL for the same
+reason. VBL's own track beside ZREF is drawn the whole width of its channel, like a shield. The
+latch nets and CLR stay in the right column and its field.
 
 The zero-crossing comparator's fast nets are kept out of the field, because a track to the
 field and a riser the height of the column gave each of them 40 to 80 fF. We give each of p1,
@@ -44,11 +49,47 @@ neighbouring tracks, and a VSS or supply track runs between them.
 
 | Net | Where it runs |
 |---|---|
-| p1, n1 | drain channel just above the input pair, then up past the loads to the second-stage gates, whose row has its gates down. The sense switches sit beside the load ends. |
+| p1, n1 | drain channel just above the input pair, then up past the loads to the second-stage gates, whose row has its gates down. The loop's input switches sit beside the load ends. |
 | a2, b2 | second-stage loads turned so that these ends lie above the band, the latch gates below the row and the drains and level-stage gates above it |
 | pa, pb, nmir, cmp, zcb | the level stage's NMOS row is drawn upside down under its PMOS row, each device under its partner, and both rows' drains meet in one channel |
 | ZCO | its track in that channel runs straight across both riser fields to the hit latch |
 | hit_n, hit_q, hit_b | risers over the hit latch, tracks packed next to the rows |
+
+The blanking gate (the NOR of ARM and ZHOLD, and its inverter) sits at the left end of the
+level stage's two rows, its NMOS under the enable inverters. Its nets blank, blank_b and ZHOLD
+rise on met4 at the column's left edge and stay out of the field.
+
+The first stage feeds the loop through four small PMOS switches in the load band between the
+two loads: MSWP and MSWN to the sense filter (gate blank), and MFWP and MFWN to the fast
+integrator (gate fast_b). Each side's two switches face each other across their p1 or n1
+column, and the n1 pair comes first because the p1 riser is nearer the row. Their drains and
+stubs are all that the loop adds to p1 and n1. The second load now sits 3.2 um further right
+than before the loop's switches came into the band, and the degeneration 1.6 um, which
+lengthens the a2 and b2 tracks by 3.2 um. The shorting switch of the fast inputs, MFWS, sits
+right of the degeneration, where the p1_fast and n1_fast tracks pass on their way to the field.
+Its gate ZFAST comes from the loop column through the bridge, like fast_b.
+
+The filter devices MSRP and MSRN (W 0.42, L 20) do not fit in the load band. They sit side by
+side in the same orientation at the top of the column, with the sense nodes' shorting switch
+MSWS at their left end under the blank_b riser. Their channel holds p1_filter, n1_filter, VSS,
+p1_sense, n1_sense and VDDA, so a VSS track lies between the two ends of each filter. The
+filter and sense risers in the comparator's field share about 90 um of height, and coupling
+between them would bypass the 1 Mohm, so a VSS riser separates them. Another keeps the
+ARM riser off the filter ends. In the loop's field the sense risers stand between VSS and
+IB_ZC, away from p1_fast and n1_fast. That field starts 0.8 um further left than before, to
+make room for those two risers.
+
+| Net | Where it runs |
+|---|---|
+| p1_filter, n1_filter | load channel under the switches, then field risers up to the filter's channel |
+| p1_sense, n1_sense | filter's channel, field risers down to the bridge, then the slow integrator's gate channel in the loop |
+| p1_fast, n1_fast | load channel past MFWS to the field, the bridge, then the fast integrator's gate channel in the loop |
+| fast_b, ZFAST | from the loop through the bridge to the channel above the load band |
+
+The bleeds MKA and MKB sit side by side left of M4A and M4B, in the same orientation. Being long
+devices, they take gate, source and drain up into the level stage's drain channel, where IB_ZC
+has a track under VSS. They must stay clear of the PMOS stubs dropping into that channel, so the
+pa and pb tracks run about 4 um further left than before.
 
 In the level stage's drain channel a stub rises from an NMOS drain and another drops from a
 PMOS drain at nearly the same x. Nets that only the NMOS reach lie below the shared nets, and
@@ -93,6 +134,8 @@ layer's spacing, which catches a routing slip before LVS does.
 | loads of both comparators | two segments a side, ABBA, a dummy at each end |
 | integrator pairs and mirrors of the loop | side by side, each output beside its diode |
 | zero-crossing latch pair | side by side in one row |
+| level-stage bleeds | side by side in the same orientation, left of the M4 pair |
+| sense filter devices | side by side in the same orientation, at the top of the zero-crossing column |
 
 Dummies have gate, source and drain on VSS, and dummy resistors both heads on VSS, so LVS
 drops them. Resistors are split into series segments of equal length, which LVS merges.
@@ -108,29 +151,60 @@ zero-crossing comparator, and lvs fails with it.
 
 ## Results
 
-From `signoff run signoff/core.toml -j 2` on the layout of this script, with the extracted
+From `signoff run signoff/core.toml` on the layout of this script, with the extracted
 netlist (`signoff extract signoff/core.toml core`).
 
 | Figure | Value |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS | match |
-| Area | 36,630 um2 (192 by 190 um) |
-| Extracted wiring capacitance, all nets | 2.31 pF |
-| Wiring capacitance of SHOUT, VTH and ZREF | 74, 125 and 249 fF |
-| Zero-crossing offset sigma (core_offset, 30 samples at tt, ZREF held on VBL) | 1.16 mV |
-| The same with 100 samples | 0.98 mV |
+| Area | 36,169 um2 (192 by 188 um) |
+| Extracted wiring capacitance, all nets | 2.70 pF |
+| Wiring capacitance of SHOUT, VTH and ZREF | 74, 126 and 252 fF |
+| Wiring capacitance from ZREF to VSS | 17 fF |
+| Zero-crossing offset sigma (core_offset, 30 samples at tt, ZREF held on VBL) | 0.82 mV |
+| The same at ss_cold and ff_hot (`signoff sim`) | 0.82 and 0.85 mV |
+| The same with 100 samples at tt | 0.99 mV |
 
-The capacitances of VTH and ZREF include the fringe of their MIM plates.
+The capacitances of VTH and ZREF include the fringe of their MIM plates. ZREF's goes mostly to
+VBL (215 fF). With VSS beside ZREF and under the capacitor, as in the previous layout, 222 fF of
+it went to VSS.
 
 Wiring capacitance of the zero-crossing comparator's fast nets, in fF:
 
 | p1 | n1 | a2 | b2 | pa | pb | nmir | cmp | zcb | ZCO |
 |---|---|---|---|---|---|---|---|---|---|
-| 31 | 32 | 20 | 20 | 17 | 15 | 12 | 14 | 10 | 16 |
+| 32 | 33 | 21 | 21 | 19 | 18 | 13 | 15 | 11 | 17 |
 
-The largest couplings between them are cmp to zcb (1.9 fF), a2 to b2 (1.5 fF) and p1 to n1
-(1.1 fF).
+The largest couplings between them are cmp to zcb (2.1 fF), pa to pb (1.7 fF), a2 to b2
+(1.5 fF) and p1 to n1 (1.1 fF).
+
+Wiring capacitance of the blanking gate's nets, in fF:
+
+| blank | blank_b | ZHOLD |
+|---|---|---|
+| 19 | 16 | 8 |
+
+Wiring capacitance of the loop's inputs, in fF:
+
+| Net | Total | To VSS | To VBL |
+|---|---|---|---|
+| p1 | 32 | 16 | 0 |
+| n1 | 33 | 15 | 0 |
+| p1_filter | 35 | 18 | 0 |
+| n1_filter | 34 | 14 | 0 |
+| p1_sense | 71 | 26 | 3.9 |
+| n1_sense | 76 | 33 | 0.5 |
+| p1_fast | 66 | 16 | 0.5 |
+| n1_fast | 63 | 14 | 0.5 |
+
+The largest couplings among them are p1_sense to n1_sense (30 fF), p1_fast to n1_fast (24 fF)
+and p1_filter to n1_filter (13 fF), from the tracks and risers that each pair shares. Across
+each filter (p1_filter to p1_sense and the like) the coupling is under 0.4 fF, and between the
+fast inputs and the sense nodes under 0.2 fF.
+
+The delay and overdrive tables below were measured before the blanking gate, the level-stage
+bleeds and the loop's input filter were added, and have not been repeated since.
 
 Delay from the crossing to HIT for a falling ramp through the reference, in ns:
 
@@ -147,12 +221,12 @@ Wiring capacitance of the arming comparator's nets, in fF:
 
 | p1 | n1 | pp | pn | cmp | nmir | armb | ARMT | tail1 | tail2 |
 |---|---|---|---|---|---|---|---|---|---|
-| 22 | 21 | 8 | 8 | 9 | 8 | 8 | 36 | 35 | 16 |
+| 22 | 21 | 8 | 8 | 9 | 8 | 8 | 37 | 35 | 16 |
 
 The largest couplings between them are tail1 to tail2 (4.6 fF), p1 and n1 to tail1 (3.9 fF
 each), p1 to n1 (2.1 fF) and cmp to armb (1.1 fF). The 30-sample offset sigma moved from 0.93
 to 1.16 mV with this layout although the zero-crossing comparator is unchanged. We take it as
-the spread of a 30-sample estimate, because 100 samples give 0.98 mV.
+the spread of a 30-sample estimate, because 100 samples gave 0.98 mV at the time.
 
 Smallest overdrive under the peak that arms the core, in mV, for a 60 k-electron-like SHOUT
 pulse of 85 mV peak with VTH fed through 40 kohm. Steps of 0.25 mV were run between 3 and
