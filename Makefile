@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/heron_ctrl.sv
 
-.PHONY: all rtl sim pileup loop-shift plots crossings test signoff pending clean layout flow
+.PHONY: all rtl sim pileup loop-shift rate plots crossings test signoff pending clean layout flow
 
 all: rtl layout
 
@@ -34,6 +34,12 @@ loop-shift: all
 	@grep -h "^event\|shift_mv\|shift_ns\|lp_out_max" build/loop-shift/spec/loop_train/tt/run.log \
 	  build/loop-shift/spec/loop_overload/tt/run.log
 
+# regular and random 100 k/s trains with 10 nA of leakage, and ZREF over 200 us after a reset
+rate: all
+	$(SIGNOFF) sim $(CONFIG) rate_train --corner tt --at part=0,1 -j 2 --out build/rate/train
+	$(SIGNOFF) sim $(CONFIG) startup_settle --corner tt --out build/rate/settle
+	@grep -rh "^train\|^settle\|_ns = \|_mv = \|^errors" --include=run.log build/rate
+
 # datasheet plots in doc/, from benches run at tt into build/plots and the drawn core
 plots: all
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib numpy scipy klayout
@@ -41,7 +47,8 @@ plots: all
 
 # short benches of every block at the crossing corners, outside CI
 CROSSINGS := ss_hot ff_cold ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
-CROSSING_BENCHES := stability zref_loop threshold zc_offset gain enc jitter walk channel_edges startup
+CROSSING_BENCHES := stability zref_loop threshold zc_offset gain enc jitter walk channel_edges startup \
+  supply_step rate_charge history_shift startup_zref
 JOBS ?= 8
 
 crossings: all

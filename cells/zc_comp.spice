@@ -154,6 +154,10 @@ XMFMK fast_out fast_cascode fast_drain VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.
 XMFS1 ZREF FAST fast_out VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * half-size dummy on ZREF takes back the channel charge of the first switch
 XMFSX ZREF fast_b ZREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The drawn dummy couples about 0.2 fF more from fast_b to ZREF than the switch's gate
+* track does from FAST, which left ZREF 0.15 mV high after the trim in the extracted
+* core. A standard-Vt dummy on FAST takes that charge back.
+XMFSY ZREF FAST ZREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFS3 fast_out fast_b VBL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFIP fast_b FAST VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFIN fast_b FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

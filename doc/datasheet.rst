@@ -32,8 +32,15 @@ The zero-crossing comparator does not compare SHOUT with VBL itself. Its referen
 held on a 3 pF capacitor by a slow integrator that watches the comparator's first-stage output and
 moves ZREF until that output averages zero. ZREF therefore sits on SHOUT's own baseline, less the
 first stage's offset, and the baseline offset of the bandpass stage and the comparator's input
-offset no longer walk the edge. The loop's time constant is about 30 us, so a shaped pulse, whose
-net area is zero, barely moves it: a 130 k-electron event leaves ZREF 11 to 14 uV off.
+offset no longer walk the edge. The loop's time constant is about 30 us. Its capacitor sits on
+VBL, so ZREF follows the baseline when the supply moves.
+
+A pulse clips the comparator's first stage, and a clipped pulse no longer has zero area, so the
+integrator is kept blind to it. From the arming edge until ZHOLD falls, 50 clocks after CLR, its
+inputs are opened and shorted together, and a 1 Mohm filter in front of them keeps the clipping
+before ARM rises from swinging them. One event then leaves at most 0.04 fC in ZREF (``rate_charge``,
+schematic core, the three corners), which is about 13 uV on the 3 pF capacitor before the loop
+removes it.
 
 The threshold is VTH = VBL + (6 + code) x LSB, with a nominal LSB of 4 mV. The six pedestal units
 keep code 0 about 24 mV above the baseline, well clear of the noise.
@@ -141,21 +148,30 @@ after every reset, including a short pulse in mid-run, so no part of it sees a m
        switch closed.
    * - Trim
      - 100 clocks
-     - ZPRE low, ZFAST high. The loop runs about 200 times faster (time constant 0.14 to
-       0.17 us) and trims the few mV of offset.
+     - ZPRE low, ZFAST high, CLR low. The loop runs about 200 times faster (time constant 0.14 to
+       0.17 us) and trims the few mV of offset. An event that arms here reruns the trim.
+   * - Rerun
+     - 64 clocks
+     - ZFAST low, CLR high, the integrators blind while the event's pulse dies out. Then the
+       trim starts again from its first clock, at most eight times after one release.
    * - Handover
-     - 1 clock
-     - ZFAST low, the loop is slow again.
+     - 2 clocks
+     - ZFAST low, the loop is slow again. The integrators go blind (ZHOLD high) in the second
+       clock, before RSTA falls.
    * - Settle
      - 128 clocks
      - RSTA low, CLR still high. The start-up switch opens and its charge gives SHOUT a lobe of
-       up to 34 mV, which dies out while the latches are held clear.
+       up to 34 mV, which dies out while the latches are held clear and the integrators blind.
    * - Running
      -
-     - CLR follows HIT and the armed time-out.
+     - CLR follows HIT and the armed time-out. ZHOLD stays high 50 clocks after every CLR, the
+       first included.
 
-From the rising edge of RST_N to the falling edge of CLR takes 3.31 us at 100 MHz (two clocks of
-synchronisation included). Events that come earlier are not seen. At power-up hold RST_N low for
+From the rising edge of RST_N to the falling edge of CLR takes 3.32 us at 100 MHz (two clocks of
+synchronisation included), and each rerun of the trim adds the trim clocks already spent plus 64.
+Hits during the sequence are not counted. Note that an event during the trim whose pulse stays
+under the code's threshold does not arm and is not seen, so it can leave the trim off by up to
+about 2 mV at the highest codes until the slow loop removes it. Events that come earlier are not seen. At power-up hold RST_N low for
 at least 10 us after the supplies reach 1.71 V.
 
 Count read-out

@@ -168,7 +168,7 @@ Fast integrator settling point
    The fast integrator settled 0.35 mV off, because its two PMOS outputs saw drains at 0.9 V and
    1.33 V. A wide NMOS mirror puts its cascode diode near ZREF and removes it.
 
-Walk over mismatch still over 0.8 ns in a few samples
+Walk over mismatch over 0.8 ns in a few samples
    The project row walk_mismatch asks for at most 0.8 ns of walk from 60 k to 130 k electrons in
    every one of 30 fixed-seed samples at tt. Three changes were made for it: the reference loop
    (worst sample 2.2 ns before, 1.02 ns after, with the core's schematic), Mf and Mz at
@@ -176,10 +176,98 @@ Walk over mismatch still over 0.8 ns in a few samples
    core's fast nets re-routed ("Extracted comparator three times slower than its schematic"). On
    the extracted core the walk deck then gave a worst sample of 0.818 ns at tt (2 of 30 over
    0.8 ns, median 0.45 ns), 0.882 ns at ss_cold (4 of 30) and 0.685 ns at ff_hot (none), outside
-   CI. The row stays in the pending list with this figure. What is left is the comparator's delay
-   against ramp slope on the extracted core (0.47 ns between 1.0 and 2.6 mV/ns at tt, against
-   0.38 ns on the schematic) and its residual offset after the loop (0.38 mV sigma at tt), which
-   costs about 0.45 ns per mV.
+   CI. What was left then was the comparator's delay against ramp slope on the extracted core
+   (0.47 ns between 1.0 and 2.6 mV/ns at tt, against 0.38 ns on the schematic) and its residual
+   offset after the loop (0.38 mV sigma at tt), which costs about 0.45 ns per mV, and, as the
+   next review showed, the order of the walk deck's events, 2 us apart, which the level stage's
+   idle branch carried from one event to the next ("Level stage with an idle branch"). With the
+   bleeds, the blind integrator and the deck replaying ZHOLD, the nominal extracted walk fell from
+   0.40 to 0.19 ns at tt (0.18 ns at ss_cold, 0.22 ns at ff_hot), and the worst of the 30 samples
+   at tt to 0.783 ns, so the row is met (``signoff run signoff/heron.toml`` on the redrawn core,
+   before its second trim dummy was added).
+
+Reference held against ground while the baseline follows the supply
+   A 10 mV step on VDDA moved a 60 k edge 1 us later by 3.8 ns (extracted core, tt). VBL, and
+   with it the SHOUT baseline, is 12/25 of VDDA, but ZREF sat on a capacitor to VSS, and the loop
+   follows at 5.5 kHz. The hold capacitor's bottom plate is now on VBL, and in the drawn core
+   ZREF's shield tracks are VBL as well, so most of its wiring capacitance follows the baseline
+   too. ``supply_step`` gives at most 0.068 ns at tt, 0.049 ns at ss_cold and 0.060 ns at
+   ff_hot on the schematic core. A step on VDDD moves nothing (0.004 ns at most).
+
+Each event pushing charge into the reference
+   Under 130 k events at 100 k a second ZREF stood 1.4 mV off and the edge came 0.67 ns early.
+   The sense switches opened at arming and held the first stage's output at that moment, which a
+   clipped pulse had already swung by several hundred mV, so the weak-inversion integrator stayed
+   saturated until CLR and its internal nodes kept feeding ZREF for tens of us afterwards. The
+   integrator is now blind from arming until ZHOLD falls, 50 clocks after CLR: ``blank`` (ARM or
+   ZHOLD) opens the sense switches and shorts the sense nodes together. That alone still left
+   0.17 fC for a 60 k event at code 10, independent of the hold length, because the first stage
+   clips for 10 to 20 ns before ARM rises and the sense nodes followed it. An always-on
+   1 Mohm PMOS (W 0.42 um, L 20 um) between each sense switch and its node now filters them with
+   the integrator's gates at about 150 ns, which the 5.5 kHz loop never sees. The charge that one
+   event leaves (``rate_charge``, ZREF held by a source on VBL) is -0.011 fC at 60 k and code 10
+   and -0.023 fC at 130 k and code 0 at tt, and at most 0.037 fC at ss_cold and 0.015 fC at
+   ff_hot, against 1.7 fC before. One 130 k event therefore leaves ZREF about 8 uV off once the
+   loop has settled, and the 11 to 14 uV quoted earlier was read 800 ns after the pulse, when
+   most of the old charge had not arrived yet.
+
+A long switch as the filter
+   The filter was first the sense switch itself, lengthened to L 20 um. Its channel holds tens of
+   fC, and every edge of ``blank`` dumped it onto the sense nodes, whose common-mode step reached
+   ZREF through the integrator's unequal mirrors: after a reset ZREF ran 0.13 mV off its operating
+   point between 10 and 40 us. The switch is back to minimum length and the filter is a separate
+   PMOS whose gate never moves, which brought the same case to 0.036 mV.
+
+Charge per event that depended on the time step
+   The first ``rate_charge`` runs gave +0.21 fC with the harness clock running and -0.40 fC
+   without it, for the same circuit. The charge sought is a few hundred aC beside tens of fC
+   that the input pair's gate capacitance moves through the holding source and returns, and
+   ngspice's default charge tolerance of 10 fC let the time step grow far past what resolves that
+   difference. The deck sets ``chgtol`` to 1e-18 and ``abstol`` to 1e-14, after which a maximum
+   step of 20 ns and of 0.5 ns agree within 0.01 fC.
+
+Level stage with an idle branch
+   With ARM low the hold steers the second stage fully to one side, and one branch of the level
+   stage carried no current. Its diode node pa drifted between 1.54 V at rest and 1.28 V after an
+   event, so the next edge depended on the time since the last one by 0.14 to 0.2 ns. Each branch
+   now carries a 1 uA bleed from the comparator's bias, so the idle diode sits at the same level
+   whatever came before. ``history_shift`` (a 60 k or 130 k event 1 and 3 us after one of the
+   other charge, against the same event from rest) gives at most 0.015 ns at tt, 0.048 ns at
+   ss_cold and 0.027 ns at ff_hot on the schematic core.
+
+Fast trim output drifting while it was off
+   While FAST was low the fast integrator's output node had nowhere to go and drifted 0.3 to
+   0.7 V under VBL, so closing FAST kicked ZREF by 1 to 20 mV, disturbed the slow integrator, and
+   at ss_cold the trim ended before it had recovered. The output now sits on VBL through the T
+   switch's shunt device whenever FAST is low, so it closes onto ZREF with only the few mV of
+   offset across it. The fast integrator also has its own input switches, on p1 and n1 only while
+   FAST is high and shorted together otherwise, so its balanced output into VBL is its offset
+   current alone.
+
+An event during the fast trim
+   A 130 k event during the trim left ZREF 1.9 mV off 2.5 us later, and 0.9 mV at 40 us. With
+   RSTA high the start-up switch turns the detector current into a voltage at CSA_OUT (about
+   90 kohm), and SHOUT still peaks at 103 mV (tt), which the fast trim integrates clipped. CLR is
+   now low during the trim, so such an event arms, and heron_ctrl reruns the trim when it sees
+   ARM: 64 clocks with the trim off and the integrators blind, then a full trim. The pulse arms
+   36 ns after it starts, later than a normal event, so the bench's replay of the rerun starts
+   there. ``startup_zref`` (ZREF from 10 to 40 us after the release, against the operating point
+   of the same deck) gives at most 0.036 mV at tt, 0.042 mV at ss_cold and 0.017 mV at ff_hot
+   with and without that event, on the schematic core. Note that a pulse under the code's
+   threshold does not arm and is not seen: at code 31 a 130 k event during the trim stays under
+   VTH and still disturbs the trim, by the amount above at most.
+
+SHOUT loaded by a stand-in
+   The stability bench loaded SHOUT with 53 fF while the core presents about 0.4 to 0.5 pF. It
+   now loads SHOUT with the core itself, in both states of ARM, and the bandpass margin went from
+   80.6 to 71.3 degrees at tt (69.7 at ff_hot, schematic core).
+
+DAC switches that are not cascodes
+   The comment on the DAC's steering switches called the one that is on its group's cascode. At
+   code 31 every on-switch is in triode at tt and ff_hot (VSD 0.07 to 0.84 of VDSAT), since its
+   gate sits on VSS and its VSG is little above its threshold. The unit sources stay saturated
+   with a gigaohm of output resistance, so bit 4's current moves by under 0.002 LSB between code
+   16 and 31, and the comment now says so.
 
 Core layout
 -----------

@@ -4,7 +4,11 @@ Design review
 The plan was reviewed before any circuit was drawn, by readings that worked concrete cases by hand at
 the worst corner. A second reading of the plan and the specification found four more cases
 (R10 to R13). The first channel was then read as at a design review and run in cases its benches
-never held (R14 to R17), and the change that answered them was read once more (R18 to R21). Each row gives the failing case, how bad it was, the fix now in the design, and the
+never held (R14 to R17), and the change that answered them was read once more (R18 to R21). The
+channel with its core drawn and extracted was then run where no bench looked (supply steps, event
+trains, the time since the last event, the loop's start, the model against runs it was not fitted
+to), which gave R22 to R31 and R37 to R39, and the change that answered them was read once more
+(R32 to R36). Each row gives the failing case, how bad it was, the fix now in the design, and the
 bench or run that covers it. Benches are under ``benches/`` and run through ``signoff``.
 
 .. list-table::
@@ -170,3 +174,114 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - breaks the wire-load rule
      - The loads left ``cells/core.spice`` in the same change that gave the core its layout.
      - ``signoff/heron.toml`` and ``cells/core.spice`` in that change
+   * - R22
+     - A 10 mV step on VDDA 1 us before a 60 k event moves its edge 3.84 ns, and 3 us before a
+       130 k event 1.72 ns (extracted core, tt). VBL follows VDDA, but ZREF was held on a capacitor
+       to VSS.
+     - timing follows the supply
+     - ZREF's capacitor and its shield tracks on VBL (design notes, "Reference held against ground
+       while the baseline follows the supply").
+     - ``supply_step`` (project row, every corner): steps on VDDA and on VDDD
+   * - R23
+     - 130 k events at 100 k a second: ZREF 1.41 mV off and the edge 0.67 ns early, about 1.7 fC
+       per event from the saturated slow integrator.
+     - timing follows the event rate
+     - The slow integrator is blind from arming until ZHOLD falls 50 clocks after CLR, with its
+       sense nodes shorted, and behind a 1 Mohm filter against the clipping before ARM rises.
+     - ``rate_charge`` (project row, every corner); ``make rate`` (regular and random trains with
+       10 nA of leakage); ``make loop-shift``
+   * - R24
+     - The level stage's idle branch drifts with the time since the last event and moves the next
+       edge 0.14 to 0.2 ns; the walk bench's events 2 us apart measure this order.
+     - timing follows the history
+     - A 1 uA bleed in each branch of the level stage.
+     - ``history_shift`` (project row, every corner); the 30 us case in ``make rate``; ``walk``
+       now replays ZHOLD too
+   * - R25
+     - After the start-up sequence ZREF sits 0.29 mV under its operating point and takes about
+       150 us to return; the fast trim's idle output kicked ZREF by 1.2 to 19.6 mV when FAST closed.
+     - timing drifts after reset
+     - The fast output rests on VBL while FAST is low and has its own input switches; the slow
+       integrator is blind in the precharge and from the handover until ZHOLD falls, across RSTA's
+       fall.
+     - ``startup_zref`` (project row, every corner); the 200 us run in ``make rate``
+   * - R26
+     - The stability bench loaded SHOUT with 53 fF; the drawn core presents about ten times that.
+     - margin overstated
+     - The bench loads SHOUT with the core itself, ARM low and high.
+     - ``stability``
+   * - R27
+     - The DAC's bit-4 switch is in triode at code 31, where its comment called it a cascode.
+     - comment wrong
+     - Every on-switch was measured at codes 16 and 31; the comment now gives what they do.
+     - ``threshold`` (rows unchanged)
+   * - R28
+     - The model's agreement row compares its 115 k edge with the run whose 60 k and 130 k edges
+       fixed its comparator delay.
+     - figure weaker than it reads
+     - Not built yet: the model work that follows the encoder.
+     - open, in ``signoff/pending``
+   * - R29
+     - The model's walk leaves out the shaper's own crossing shift and is not compared with the
+       extracted walk.
+     - model figure unchecked
+     - Not built yet, as R28.
+     - open, in ``signoff/pending``
+   * - R30
+     - The S-curve fit is weighted least squares and the datasheet's claim rests on one seed.
+     - figure weaker than it reads
+     - Not built yet, as R28.
+     - open, in ``signoff/pending``
+   * - R31
+     - The model's offset sigmas and baseline are typed in, and its photopeak follows the drawn
+       Cinj.
+     - model does not follow the circuit
+     - Not built yet, as R28.
+     - open, in ``signoff/pending``
+   * - R32
+     - A linear integrator with a hold from ARM to CLR still collects -1.6 to +0.2 fC, since a
+       window cut out of a bipolar pulse has area.
+     - rate fix cannot reach its budget
+     - The hold lasts until ZHOLD falls, after the negative lobe, and the remaining tail is small:
+       the charge moves by under 0.01 fC between holds of 0.5, 1 and 2 us (tt, schematic core).
+     - ``rate_charge`` at 60 k and code 10 and at 130 k and code 0
+   * - R33
+     - 0.37 fC per event keeps ZREF under 0.3 mV only on average.
+     - budget too loose
+     - The budget is 0.2 fC per event.
+     - ``rate_charge``
+   * - R34
+     - Two channels in one clock give a word with one's address and the other's edge.
+     - wrong timing without a flag
+     - Part of the encoder, not built yet.
+     - open, in ``signoff/pending`` (encoder)
+   * - R35
+     - The edge rows as first planned need 135 to 675 CPU-minutes a corner.
+     - CI over budget
+     - Each row runs the channel alone from its settled operating point, with heron_ctrl's CLR and
+       ZHOLD replayed by the bench; rate as charge per event; trains and settling as make targets.
+     - ``time .ci/run`` (user plus sys) in the README
+   * - R36
+     - Checking the production test on the transistors to the binomial spread cannot pass.
+     - check impossible as worded
+     - Not built yet, as R28.
+     - open, in ``signoff/pending``
+   * - R37
+     - A 130 k event during the fast trim leaves ZREF 1.88 mV off at 5 us and 0.87 mV at 40 us.
+     - timing wrong after some resets
+     - CLR is low during the trim, so the event arms, and heron_ctrl reruns the trim (up to eight
+       times). A pulse under the code's threshold is not seen (design notes, "An event during the
+       fast trim").
+     - ``startup_zref`` with a 130 k event in the trim; ``logic`` (ARM at every clock of the trim,
+       reruns past the limit)
+   * - R38
+     - An event on the undershoot of the one before, 0.30 to 0.37 us later, comes 1.4 to 3.8 ns
+       early with nothing to flag it.
+     - timing wrong without a flag
+     - Part of the encoder's word, not built yet.
+     - open, in ``signoff/pending`` (encoder)
+   * - R39
+     - The jitter estimate takes its noise and slope against VBL, not ZREF.
+     - figure 2 to 3.5 % optimistic
+     - Not built yet, as R28.
+     - open, in ``signoff/pending``

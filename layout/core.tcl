@@ -633,6 +633,7 @@ set loop_sizes {
     MFM   {8 1 1}
     MFS1  {0.84 0.15 1}
     MFSX  {0.42 0.15 1}
+    MFSY  {0.42 0.15 1}
     MFS3  {0.42 0.15 1}
     MFIN  {0.5 0.15 1}
     MPIN  {0.5 0.15 1}
@@ -878,7 +879,7 @@ proc draw_loop {x0} {
     set ring [mos_row $x0 [list \
         [loop_spec lpMFU MFI $n] [loop_spec lpMFD MFI $n] [loop_spec lpMFMD MFM $n] [loop_spec lpMFMO MFM $n] \
         [loop_spec lpMFMC MFM $n] [loop_spec lpMFMK MFM $n] [loop_spec lpMFS1 MFS1 $lvt] \
-        [loop_spec lpMFSX MFSX $lvt] [loop_spec lpMFS3 MFS3 $n] \
+        [loop_spec lpMFSX MFSX $lvt] [loop_spec lpMFSY MFSY $n] [loop_spec lpMFS3 MFS3 $n] \
         [loop_spec lpMFIN MFIN $n] [loop_spec lpMPIN MPIN $n] [loop_spec lpMPRN MPRN $n]]]
     tie_ring $ring loop_n3_sd VSS
     channel_here loop_n3_g {VSS n1_fast VSS p1_fast VSS fast_mirror fast_cascode ZFAST fast_b ZPRE}
@@ -886,13 +887,13 @@ proc draw_loop {x0} {
         lpMFU {d fast_up s fast_tail} lpMFD {d fast_down s fast_tail}
         lpMFMD {d fast_mirror s VSS} lpMFMO {d fast_drain s VSS}
         lpMFMC {d fast_cascode s fast_mirror} lpMFMK {d fast_out s fast_drain}
-        lpMFS1 {d ZREF s fast_out} lpMFSX {d ZREF s ZREF} lpMFS3 {d fast_out s VBL}
+        lpMFS1 {d ZREF s fast_out} lpMFSX {d ZREF s ZREF} lpMFSY {d ZREF s ZREF} lpMFS3 {d fast_out s VBL}
         lpMFIN {d fast_b s VSS} lpMPIN {d pre_b s VSS} lpMPRN {d ZREF s VBL}
     }
     wire loop_n3_g {
         lpMFU {g n1_fast} lpMFD {g p1_fast} lpMFMD {g fast_mirror} lpMFMO {g fast_mirror}
         lpMFMC {g fast_cascode} lpMFMK {g fast_cascode} lpMFS1 {g ZFAST} lpMFSX {g fast_b}
-        lpMFS3 {g fast_b} lpMFIN {g ZFAST} lpMPIN {g ZPRE} lpMPRN {g ZPRE}
+        lpMFSY {g ZFAST} lpMFS3 {g fast_b} lpMFIN {g ZFAST} lpMPIN {g ZPRE} lpMPRN {g ZPRE}
     }
 
     # slow tail reference: one wide device against five narrow ones in series

@@ -73,6 +73,49 @@ RFAST s_fast ZFAST 50
 RHOLD s_hold ZHOLD 50
 .ends loop_pins
 
+* heron_ctrl's start-up sequence replayed for the channel alone: RST_N low from 1.0 to 1.1 us,
+* then precharge, trim, a two-clock handover, settle, and the hold after CLR. With event=1 a 130 k
+* event at 2.6 us arms in the trim, and the replay reruns the trim as heron_ctrl does.
+.subckt start_sequence RSTA CLR ZPRE ZFAST ZHOLD event=0
+* sequence without an event, release at 1.1 us: CLR low for the trim, ZHOLD high one clock after
+* ZFAST falls, RSTA low one clock later, CLR held 128 clocks, ZHOLD 50 clocks more
+VRSTA_A rsta_a 0 PWL(0 0 1u 0 1.0005u {vddd} 3.14u {vddd} 3.1405u 0)
+VCLR_A clr_a 0 PWL(0 {vddd} 0.5u {vddd} 0.5005u 0 1u 0 1.0005u {vddd} 2.12u {vddd} 2.1205u 0 3.12u 0
++ 3.1205u {vddd} 4.42u {vddd} 4.4205u 0)
+VPRE_A pre_a 0 PWL(0 0 1u 0 1.0005u {vddd} 2.12u {vddd} 2.1205u 0)
+VFAST_A fast_a 0 PWL(0 0 2.12u 0 2.1205u {vddd} 3.12u {vddd} 3.1205u 0)
+VHOLD_A hold_a 0 PWL(0 0 1u 0 1.0005u {vddd} 2.12u {vddd} 2.1205u 0 3.13u 0 3.1305u {vddd} 4.92u {vddd}
++ 4.9205u 0)
+
+* the same with the event at 2.6 us, which arms at about 2.64 us: the trim stops at 2.665 us and
+* runs again from 3.305 to 4.305 us
+VRSTA_B rsta_b 0 PWL(0 0 1u 0 1.0005u {vddd} 4.325u {vddd} 4.3255u 0)
+VCLR_B clr_b 0 PWL(0 {vddd} 0.5u {vddd} 0.5005u 0 1u 0 1.0005u {vddd} 2.12u {vddd} 2.1205u 0 2.665u 0
++ 2.6655u {vddd} 3.305u {vddd} 3.3055u 0 4.305u 0 4.3055u {vddd} 5.605u {vddd} 5.6055u 0)
+VPRE_B pre_b 0 PWL(0 0 1u 0 1.0005u {vddd} 2.12u {vddd} 2.1205u 0)
+VFAST_B fast_b 0 PWL(0 0 2.12u 0 2.1205u {vddd} 2.665u {vddd} 2.6655u 0 3.305u 0 3.3055u {vddd} 4.305u {vddd}
++ 4.3055u 0)
+VHOLD_B hold_b 0 PWL(0 0 1u 0 1.0005u {vddd} 2.12u {vddd} 2.1205u 0 2.665u 0 2.6655u {vddd} 3.305u {vddd}
++ 3.3055u 0 4.315u 0 4.3155u {vddd} 6.105u {vddd} 6.1055u 0)
+
+* the transient's sequence, through 50 ohm
+ERSTA_A s_rsta_a 0 rsta_a 0 {1 - event}
+ERSTA_B s_rsta s_rsta_a rsta_b 0 {event}
+ECLR_A s_clr_a 0 clr_a 0 {1 - event}
+ECLR_B s_clr s_clr_a clr_b 0 {event}
+EPRE_A s_pre_a 0 pre_a 0 {1 - event}
+EPRE_B s_pre s_pre_a pre_b 0 {event}
+EFAST_A s_fast_a 0 fast_a 0 {1 - event}
+EFAST_B s_fast s_fast_a fast_b 0 {event}
+EHOLD_A s_hold_a 0 hold_a 0 {1 - event}
+EHOLD_B s_hold s_hold_a hold_b 0 {event}
+RRSTA s_rsta RSTA 50
+RCLR s_clr CLR 50
+RPRE s_pre ZPRE 50
+RFAST s_fast ZFAST 50
+RHOLD s_hold ZHOLD 50
+.ends start_sequence
+
 * sensor, 12 pF
 CDET in 0 12p
 
