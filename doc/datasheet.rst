@@ -10,7 +10,7 @@ edges, so that a tester can take S-curves through the on-chip injection capacito
 
 The channel is meant to be placed 32 times beside an encoder, which is not part of this IP. Each
 copy holds the analog chain (preamplifier, shapers, threshold DAC and bias), the drawn core (both
-comparators, their latches and the reference loop, 192 by 190 um) and its control logic (54
+comparators, their latches and the reference loop, 192 by 188 um) and its control logic (54
 flip-flops, 81.3 um square after the kit's stock flow).
 
 Operation
@@ -38,9 +38,9 @@ VBL, so ZREF follows the baseline when the supply moves.
 A pulse clips the comparator's first stage, and a clipped pulse no longer has zero area, so the
 integrator is kept blind to it. From the arming edge until ZHOLD falls, 50 clocks after CLR, its
 inputs are opened and shorted together, and a 1 Mohm filter in front of them keeps the clipping
-before ARM rises from swinging them. One event then leaves at most 0.04 fC in ZREF (``rate_charge``,
-schematic core, the three corners), which is about 13 uV on the 3 pF capacitor before the loop
-removes it.
+before ARM rises from swinging them. One event then leaves at most 0.03 fC in ZREF (``rate_charge``,
+extracted core, the three corners, from the channel's sign-off run), about 9 uV on the 3 pF
+capacitor before the loop removes it.
 
 The threshold is VTH = VBL + (6 + code) x LSB, with a nominal LSB of 4 mV. The six pedestal units
 keep code 0 about 24 mV above the baseline, well clear of the noise.
@@ -284,7 +284,7 @@ bench at tt (0.38 mV residual with the loop on, 0.99 mV untrimmed, 1.62 mV of ba
 Integration and layout
 ----------------------
 
-The drawn core is 192 by 190 um. Its pins, floor plan and matching are described in
+The drawn core is 192 by 188 um. Its pins, floor plan and matching are described in
 ``layout/README.md``. SHOUT, VBL, VTH and ZREF run shielded from the latch outputs and CLR. The
 control logic is placed and routed by the kit's stock OpenROAD flow (sky130hd) and timed at the
 slow and fast Liberty corners with a 5% derate. The monitor resistor and capacitor of the
@@ -295,7 +295,6 @@ production test are placed once per chip, outside the channels, and are drawn as
 Open items
 ----------
 
-The project row that holds the walk below 0.8 ns in every one of 30 mismatch samples is missed
-by one sample (results table), and the reference loop moves by up to 1.7 mV under 130 k-electron
-events at 100 k events a second, far more than the plan expected, for a reason not yet found. Both
-are listed with their figures in ``signoff/pending``, as is the encoder.
+ZREF after a reset is not yet held within 0.1 mV of its operating point at ff_hot (0.109 mV with
+an event in the trim, extracted core), a project row. The encoder and the model's comparison with
+runs it was not fitted to are not built yet. All three are listed in ``signoff/pending``.

@@ -192,7 +192,8 @@ Reference held against ground while the baseline follows the supply
    follows at 5.5 kHz. The hold capacitor's bottom plate is now on VBL, and in the drawn core
    ZREF's shield tracks are VBL as well, so most of its wiring capacitance follows the baseline
    too. ``supply_step`` gives at most 0.068 ns at tt, 0.049 ns at ss_cold and 0.060 ns at
-   ff_hot on the schematic core. A step on VDDD moves nothing (0.004 ns at most).
+   ff_hot on the schematic core, and 0.058, 0.082 and 0.060 ns with the core extracted. A step
+   on VDDD moves nothing (0.004 ns at most).
 
 Each event pushing charge into the reference
    Under 130 k events at 100 k a second ZREF stood 1.4 mV off and the edge came 0.67 ns early.
@@ -207,7 +208,8 @@ Each event pushing charge into the reference
    the integrator's gates at about 150 ns, which the 5.5 kHz loop never sees. The charge that one
    event leaves (``rate_charge``, ZREF held by a source on VBL) is -0.011 fC at 60 k and code 10
    and -0.023 fC at 130 k and code 0 at tt, and at most 0.037 fC at ss_cold and 0.015 fC at
-   ff_hot, against 1.7 fC before. One 130 k event therefore leaves ZREF about 8 uV off once the
+   ff_hot, against 1.7 fC before. With the core extracted the worst charge is 0.022, 0.027 and
+   0.017 fC at the three corners. One 130 k event therefore leaves ZREF about 8 uV off once the
    loop has settled, and the 11 to 14 uV quoted earlier was read 800 ns after the pulse, when
    most of the old charge had not arrived yet.
 
@@ -233,7 +235,8 @@ Level stage with an idle branch
    now carries a 1 uA bleed from the comparator's bias, so the idle diode sits at the same level
    whatever came before. ``history_shift`` (a 60 k or 130 k event 1 and 3 us after one of the
    other charge, against the same event from rest) gives at most 0.015 ns at tt, 0.048 ns at
-   ss_cold and 0.027 ns at ff_hot on the schematic core.
+   ss_cold and 0.027 ns at ff_hot on the schematic core, and 0.018, 0.032 and 0.028 ns with the
+   core extracted.
 
 Fast trim output drifting while it was off
    While FAST was low the fast integrator's output node had nowhere to go and drifted 0.3 to
@@ -252,10 +255,21 @@ An event during the fast trim
    ARM: 64 clocks with the trim off and the integrators blind, then a full trim. The pulse arms
    36 ns after it starts, later than a normal event, so the bench's replay of the rerun starts
    there. ``startup_zref`` (ZREF from 10 to 40 us after the release, against the operating point
-   of the same deck) gives at most 0.036 mV at tt, 0.042 mV at ss_cold and 0.017 mV at ff_hot
-   with and without that event, on the schematic core. Note that a pulse under the code's
+   of the same deck) gave at most 0.036 mV at tt, 0.042 mV at ss_cold and 0.017 mV at ff_hot
+   with and without that event, on the schematic core before the second dummy below. Note that a pulse under the code's
    threshold does not arm and is not seen: at code 31 a 130 k event during the trim stays under
    VTH and still disturbs the trim, by the amount above at most.
+
+Trim switch coupling in the drawn core
+   With the core drawn, ``startup_zref`` gave 0.13 to 0.17 mV where the schematic had given 0.02
+   to 0.04 mV, and ZREF sat high after the trim at every corner. The extraction showed 0.41 fF
+   from fast_b, the gate of the half-size dummy whose source and drain are both on ZREF, to ZREF,
+   against 0.22 fF from ZFAST, the switch's gate, so the end of the trim left about 0.33 fC
+   (0.10 mV) on ZREF. A second dummy, standard-Vt, on ZFAST (``XMFSY``) takes charge back: the
+   figure fell to 0.047 mV at tt and 0.035 mV at ss_cold, but reached 0.109 mV at ff_hot with the
+   event in the trim (0.078 mV without), where it now takes back too much. The row stays in the
+   pending list. The next step is to balance the two gate tracks' coupling to ZREF in the layout,
+   rather than add charge to cover it.
 
 SHOUT loaded by a stand-in
    The stability bench loaded SHOUT with 53 fF while the core presents about 0.4 to 0.5 pF. It

@@ -110,7 +110,14 @@ def fit_shaper(time, moved, step_start, charge, guess=SHAPER_GUESS):
         unit = shape(parameters)
         return unit * (unit @ measured) / (unit @ unit) - measured
 
-    found = optimize.least_squares(residual, np.log(guess), max_nfev=600)
+    # The slow pole-zero pair is a shallow direction, and at some corners the search walks along
+    # it for a while; it is restarted from where it stopped rather than given up.
+    start = np.log(guess)
+    for _ in range(4):
+        found = optimize.least_squares(residual, start, max_nfev=600)
+        if found.success:
+            break
+        start = found.x
     if not found.success:
         raise ModelError(f"shaper fit failed: {found.message}")
     unit = shape(found.x)
