@@ -110,14 +110,12 @@ def fit_shaper(time, moved, step_start, charge, guess=SHAPER_GUESS):
         unit = shape(parameters)
         return unit * (unit @ measured) / (unit @ unit) - measured
 
-    # The slow pole-zero pair is a shallow direction, and at some corners the search walks along
-    # it for a while; it is restarted from where it stopped rather than given up.
+    # Each time constant stays within a factor of 4 of the drawn starting point. Unbounded, the
+    # slow pole-zero pair could wander into a shallow valley down at the shaping time constants,
+    # where the search took hundreds of evaluations at one corner and ran out.
     start = np.log(guess)
-    for _ in range(4):
-        found = optimize.least_squares(residual, start, max_nfev=600)
-        if found.success:
-            break
-        start = found.x
+    found = optimize.least_squares(residual, start, bounds=(start - np.log(4), start + np.log(4)),
+                                   max_nfev=600)
     if not found.success:
         raise ModelError(f"shaper fit failed: {found.message}")
     unit = shape(found.x)
