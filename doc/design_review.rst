@@ -204,7 +204,8 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - The fast output rests on VBL while FAST is low and has its own input switches; the slow
        integrator is blind in the precharge and from the handover until ZHOLD falls, across RSTA's
        fall.
-     - ``startup_zref`` (project row, every corner); the 200 us run in ``make rate``
+     - ``startup_zref`` (project row, every corner; open at ff_hot, 0.109 mV, in
+       ``signoff/pending``); the 200 us run in ``make rate``
    * - R26
      - The stability bench loaded SHOUT with 53 fF; the drawn core presents about ten times that.
      - margin overstated
