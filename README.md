@@ -112,7 +112,11 @@ every edge came within 0.012 ns of the same charge fired alone. A 60 k event 30 
 one came 0.016 ns early. After a reset ZREF was 18 uV off its operating point at 5 us, within
 21 uV of it from 10 to 200 us, and 0.6 uV off at 200 us.
 
-The ZREF loop under load (`make loop-shift`, tt). LOOP_RESULTS
+The ZREF loop under load (`make loop-shift`, tt). In a train of sixteen 130 k-electron events at
+100 k events a second, ZREF moved at most 6.8 uV against the SHOUT baseline, against 1.74 mV
+before the integrator was made blind, and the last edge came 0.031 ns early. After a 2 M-electron
+overload, which rails LP_OUT, ZREF was 16.8, 10.5 and 6.0 uV off at 10, 20 and 40 us, and the
+photopeak edges moved 0.003 ns.
 
 Earlier runs, on the core as it was drawn before the reference loop was made blind to the pulse
 (commit beef1b8): mismatch at the other corners (`signoff sim ... --corner ss_cold,ff_hot
