@@ -296,5 +296,6 @@ Open items
 ----------
 
 ZREF after a reset is not yet held within 0.1 mV of its operating point at ff_hot (0.109 mV with
-an event in the trim, extracted core), a project row. The encoder and the model's comparison with
-runs it was not fitted to are not built yet. All three are listed in ``signoff/pending``.
+an event in the trim, extracted core), a project row, and one of 30 mismatch samples walks
+1.077 ns against the project row's 0.8 ns. The encoder and the model's comparison with runs it
+was not fitted to are not built yet. All four are listed in ``signoff/pending``.

@@ -168,7 +168,7 @@ Fast integrator settling point
    The fast integrator settled 0.35 mV off, because its two PMOS outputs saw drains at 0.9 V and
    1.33 V. A wide NMOS mirror puts its cascode diode near ZREF and removes it.
 
-Walk over mismatch over 0.8 ns in a few samples
+Walk over mismatch still over 0.8 ns in a few samples
    The project row walk_mismatch asks for at most 0.8 ns of walk from 60 k to 130 k electrons in
    every one of 30 fixed-seed samples at tt. Three changes were made for it: the reference loop
    (worst sample 2.2 ns before, 1.02 ns after, with the core's schematic), Mf and Mz at
@@ -183,8 +183,11 @@ Walk over mismatch over 0.8 ns in a few samples
    idle branch carried from one event to the next ("Level stage with an idle branch"). With the
    bleeds, the blind integrator and the deck replaying ZHOLD, the nominal extracted walk fell from
    0.40 to 0.19 ns at tt (0.18 ns at ss_cold, 0.22 ns at ff_hot), and the worst of the 30 samples
-   at tt to 0.783 ns, so the row is met (``signoff run signoff/heron.toml`` on the redrawn core,
-   before its second trim dummy was added).
+   at tt to 0.783 ns (``signoff run signoff/heron.toml`` on the redrawn core). The second trim
+   dummy then added one device, which changes the mismatch draw of every sample after it, and in
+   the final CI run sample 10 reached 1.077 ns while the other 29 stayed under 0.8 ns. The row is
+   back in the pending list with that figure, and the result shows that a few samples still
+   depend on the draw.
 
 Reference held against ground while the baseline follows the supply
    A 10 mV step on VDDA moved a 60 k edge 1 us later by 3.8 ns (extracted core, tt). VBL, and

@@ -98,8 +98,9 @@ and ZREF comes back to its operating point (row `startup_zref`), though not yet 
 ff_hot. The design notes give the failures met on the way.
 
 What is not met or not built is listed in `signoff/pending`: `startup_zref` (0.109 mV at ff_hot
-after two recorded attempts), the encoder, which is not part of this channel, and the model's
-comparison with runs it was not fitted to.
+after two recorded attempts), the walk over mismatch (one sample of 30 at 1.077 ns, the other 29
+under 0.8 ns, after three recorded attempts), the encoder, which is not part of this channel, and
+the model's comparison with runs it was not fitted to.
 
 ### Outside CI
 
