@@ -48,7 +48,7 @@ plots: all
 # short benches of every block at the crossing corners, outside CI
 CROSSINGS := ss_hot ff_cold ff_hot_low_supply ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := stability zref_loop threshold zc_offset gain enc jitter walk channel_edges startup \
-  supply_step rate_charge history_shift startup_zref
+  supply_step rate_charge history_shift startup_zref powerup_walk
 JOBS ?= 8
 
 crossings: all

@@ -102,6 +102,11 @@ XMSWS p1_sense blank_b n1_sense VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.
 XMFWP p1_fast fast_b p1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFWN n1_fast fast_b n1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFWS p1_fast FAST n1_fast VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* About 1 Mohm each, always on, so the shorted inputs rest on the first stage's
+* common mode between trims. Left floating they came up near 0.2 V after a power-up,
+* and the fast pair was still waking when the first trim ended.
+XMFRP p1_fast VSS p1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMFRN n1_fast VSS n1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * slow tail, about 4 nA: 200 nA from IB, a PMOS mirror of one wide device against
 * five narrow ones in series, and a 3.5:1 NMOS mirror
@@ -152,11 +157,12 @@ XMFMK fast_out fast_cascode fast_drain VSS sky130_fd_pr__nfet_01v8 W=8 L=1 ad=2.
 * With FAST low the output sits on VBL, so the switch at ZREF has almost no
 * voltage across it, leaks nothing, and closes onto ZREF without a kick.
 XMFS1 ZREF FAST fast_out VSS sky130_fd_pr__nfet_01v8_lvt W=0.84 L=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* half-size dummy on ZREF takes back the channel charge of the first switch
-XMFSX ZREF fast_b ZREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Dummy on ZREF, which takes back the channel charge of the first switch. A half-size
+* one left ZREF 0.06 to 0.12 mV low after the trim in the extracted core, once the
+* fast inputs were biased and the trim settled fully, so it is 0.6 um wide.
+XMFSX ZREF fast_b ZREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.6 L=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 * The drawn dummy couples about 0.2 fF more from fast_b to ZREF than the switch's gate
-* track does from FAST, which left ZREF 0.15 mV high after the trim in the extracted
-* core. A standard-Vt dummy on FAST takes that charge back.
+* track does from FAST. A standard-Vt dummy on FAST takes that charge back.
 XMFSY ZREF FAST ZREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFS3 fast_out fast_b VBL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFIP fast_b FAST VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

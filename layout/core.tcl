@@ -632,7 +632,7 @@ set loop_sizes {
     MFI   {8 2 1}
     MFM   {8 1 1}
     MFS1  {0.84 0.15 1}
-    MFSX  {0.42 0.15 1}
+    MFSX  {0.6 0.15 1}
     MFSY  {0.42 0.15 1}
     MFS3  {0.42 0.15 1}
     MFIN  {0.5 0.15 1}
@@ -687,9 +687,15 @@ proc draw_zc {x0} {
         zcD1 {g VSS} zcD2 {g VSS} zcM1P1 {g SHOUT} zcM1P2 {g SHOUT} zcM1N1 {g ZREF} zcM1N2 {g ZREF}
     }
 
+    # Bias resistors of the fast inputs, side by side under the load channel,
+    # every terminal up. The p1 and n1 ends sit just past those nets' last
+    # stubs, so the two tracks grow by about the same length.
+    set resistor_ring [mos_row $x0 [list [zc_spec zcMFRN MSR $p 77.6] [zc_spec zcMFRP MSR $p 99.5]]]
+
     # loads of both stages (ABBA) with the loop's input switches between them,
     # and the Widlar degeneration
     channel_here zc_load_b {VSS p1_filter n1_filter p1_fast n1_fast degen a_mid b_mid VSS n1 VDDA p1 VSS}
+    tie_ring $resistor_ring zc_load_b VDDA
     set base $cursor
     # Each side's two switches face each other across its p1 or n1 column. The
     # n1 pair comes first, because p1's riser is nearer the row.
@@ -709,6 +715,7 @@ proc draw_zc {x0} {
     set cursor [expr {max($cursor, $top)}]
     channel_here zc_load_t {VSS b2 VSS a2 VSS p_mid n_mid VDDA degen_mid|blank|ZFAST fast_b}
     wire zc_load_b {
+        zcMFRN {d n1_fast s n1 g VSS} zcMFRP {d p1 s p1_fast g VSS}
         zcRD1 {b VSS} zcRD2 {b VSS} zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
         zcR1P1 {b VDDA} zcR1P2 {b p1} zcR1N1 {b VDDA} zcR1N2 {b n1}
         zcR2A1 {b a_mid} zcR2A2 {b a_mid} zcR2B1 {b b_mid} zcR2B2 {b b_mid}
