@@ -19,8 +19,19 @@ VQ inj_probe inj 0
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
+* time steps around the tester steps
+* The charge integral and the peak depend on the time steps that land on the steps' rise, so from
+* 20 ns before to 200 ns after each of them these sources put breakpoints at the harness clock's
+* corners, as the benches with the logic see them. In between the channel only settles.
+VSTEPS_PEAK steps_peak 0 PULSE(0 1 0.985u 0.5n 0.5n 4.5n 10n 22)
+VSTEPS_LARGE steps_large 0 PULSE(0 1 3.985u 0.5n 0.5n 4.5n 10n 22)
+RSTEPS_PEAK steps_peak 0 1meg
+RSTEPS_LARGE steps_large 0 1meg
+
 .control
 set num_threads=1
+* no logic here, so the harness clock is stopped
+alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
 save inj vq#branch xdut.shout xdut.vbl xdut.lp_out
 tran 0.2n 4.5u 0.5u 1n
 let shaped = v(xdut.shout) - v(xdut.vbl)

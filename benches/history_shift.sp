@@ -25,10 +25,17 @@ XSECOND in detector_pulse t0={t_second} ne={ne_second}
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
+* time steps around the events
+* The edge times depend on the time steps by a few hundredths of a ns, so from 20 ns before to
+* 200 ns after each event these sources put breakpoints at the harness clock's corners, as the
+* benches with the logic see them. Between the events only CLR and ZHOLD move.
+VSTEPS_FIRST steps_first 0 PULSE(0 1 0.985u 0.5n 0.5n 4.5n 10n 22)
+VSTEPS_SECOND steps_second 0 PULSE(0 1 {t_second - 15n} 0.5n 0.5n 4.5n 10n 22)
+RSTEPS_FIRST steps_first 0 1meg
+RSTEPS_SECOND steps_second 0 1meg
+
 .control
 set num_threads=1
-* no logic here, so the harness clock would only set the time step
-alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
 save hit
 compose firsts values 130000 130000 60000 60000
 compose seconds values 60000 60000 130000 130000
@@ -47,6 +54,9 @@ while k < 4
   alterparam ne_second = $&ne_b
   alterparam t_second = $&t_b
   reset
+
+  * no logic here, so the harness clock is stopped; a reset brings it back
+  alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
   tran 0.1n $&t_stop 0 1n
   let n = length(time)
   let t = time[1,n-1]

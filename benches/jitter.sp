@@ -21,6 +21,13 @@ XLOOP zpre zfast zhold loop_pins
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
+* time steps around the event
+* The crossing moves by 0.01 ns with the time steps, so from 20 ns before to 200 ns after the
+* event this source puts breakpoints at the harness clock's corners, as the benches with the logic
+* see them. Before it only CLR moves.
+VSTEPS_PEAK steps_peak 0 PULSE(0 1 2.985u 0.5n 0.5n 4.5n 10n 22)
+RSTEPS_PEAK steps_peak 0 1meg
+
 * zero-crossing comparator alone for its input noise, enabled, 5 mV off balance so that its latch
 * rests in one state, the first stage loaded by the second as in the core
 IZC_BIAS 0 zc_ib 10u
@@ -44,6 +51,8 @@ meas ac first_stage_gain find stage_out at=1meg
 let comparator_noise = $comparator_out_noise_v/first_stage_gain
 set comparator_noise_v = "$&comparator_noise"
 
+* no logic here, so the harness clock is stopped
+alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
 save xdut.shout xdut.vbl
 tran 0.1n 3.4u 2.9u 0.5n
 let shaped = v(xdut.shout) - v(xdut.vbl)

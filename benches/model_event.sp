@@ -24,6 +24,17 @@ XP130 in detector_pulse t0=2.6u ne=130000
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
+* time steps around the events
+* The edge times depend on the time steps by a few hundredths of a ns, so from 20 ns before to
+* 200 ns after each event these sources put breakpoints at the harness clock's corners, as the
+* benches with the logic see them. Between the events only CLR moves.
+VSTEPS60 steps60 0 PULSE(0 1 0.585u 0.5n 0.5n 4.5n 10n 22)
+VSTEPS115 steps115 0 PULSE(0 1 1.585u 0.5n 0.5n 4.5n 10n 22)
+VSTEPS130 steps130 0 PULSE(0 1 2.585u 0.5n 0.5n 4.5n 10n 22)
+RSTEPS60 steps60 0 1meg
+RSTEPS115 steps115 0 1meg
+RSTEPS130 steps130 0 1meg
+
 * comparator alone, enabled and 5 mV off balance so that its latch rests in one state
 IZC_BIAS 0 zc_ib 10u
 VZC_REF zc_ref 0 {vdd/2}
@@ -43,6 +54,8 @@ meas ac first_stage_gain find stage_out at=1meg
 let comparator_noise_mv = $comparator_out_noise_v/first_stage_gain*1e3
 echo "comparator_noise_mv = $&comparator_noise_mv"
 
+* no logic here, so the harness clock is stopped
+alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
 save hit xdut.shout
 tran 0.1n 3.0u 0.45u 0.5n
 let n = length(time)

@@ -19,6 +19,15 @@ VQ inj_probe inj 0
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
+* time steps around the tester steps
+* The shaped pulse and its peak depend on the time steps that land on the steps' rise, so from
+* 20 ns before to 200 ns after each of them these sources put breakpoints at the harness clock's
+* corners, as the benches with the logic see them. In between the channel only settles.
+VSTEPS_PHOTOPEAK steps_photopeak 0 PULSE(0 1 0.285u 0.5n 0.5n 4.5n 10n 22)
+VSTEPS_SCURVE steps_scurve 0 PULSE(0 1 1.285u 0.5n 0.5n 4.5n 10n 22)
+RSTEPS_PHOTOPEAK steps_photopeak 0 1meg
+RSTEPS_SCURVE steps_scurve 0 1meg
+
 * monitor resistor, drawn as R_TH (40 kohm), read with 1 uA
 IRMON 0 rmon 1u
 XRMON rmon 0 0 sky130_fd_pr__res_high_po w=1 l=121.8
@@ -71,6 +80,8 @@ set cinj_v = "$&cinj_ff"
 echo "cinj_ff = $&cinj_ff"
 echo "monitor_c_pf = $&monitor_c_pf"
 
+* no logic here, so the harness clock is stopped
+alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
 save inj vq#branch xdut.shout xdut.vbl
 tran 0.2n 2u 0 0.5n
 let shaped = v(xdut.shout) - v(xdut.vbl)

@@ -63,7 +63,7 @@ CW_SHOUT shout 0 40f
 ITEST 0 xcsa.n1 dc 0 ac 1
 
 * low-pass and bandpass loops, each in a copy of its stage with the bias of its own
-.param vlp=0 ilp=0 vbq=0 ibq=0 rcsa=50
+.param rcsa=50
 
 * bias cell with the bench's 10 uA reference
 ISBIAS 0 s_ibias 10u
@@ -87,13 +87,13 @@ XSCPZ s_csa_out s_lp_in sky130_fd_pr__cap_mim_m3_1 W=35.2 L=35.2
 
 * low-pass stage, opened at the op-amp output
 XSLP s_lp_in s_lp_out s_lpa s_vref s_ib_lp vdda 0 shaper_lp_open
-VSLPB s_lp_out s_lpa dc 0 ac {vlp}
-ISLPB 0 s_lp_out dc 0 ac {ilp}
+VSLPB s_lp_out s_lpa dc 0 ac 0
+ISLPB 0 s_lp_out dc 0 ac 0
 
 * bandpass stage, opened at the op-amp output
 XSBQ s_lp_out s_shout s_bqa s_vbl s_ib_bq vdda 0 shaper_bq_open
-VSBQB s_shout s_bqa dc 0 ac {vbq}
-ISBQB 0 s_shout dc 0 ac {ibq}
+VSBQB s_shout s_bqa dc 0 ac 0
+ISBQB 0 s_shout dc 0 ac 0
 
 * the core and the SHOUT wire, in the same state as the chain's
 XScore s_shout s_vbl s_vth clr zpre zfast zhold s_arm s_hit s_zref s_ib_arm s_ib_zc vdda vddd 0 core
@@ -147,17 +147,17 @@ while state < 2
   echo "csa_pm_arm_{$tag}_deg = $&csa_pm_deg"
 
   * low-pass loop, voltage then current injection
-  alterparam vlp=1
-  reset
+  * The injections are switched with alter, since only their AC magnitudes change and a
+  * reset would load the whole circuit again for the same operating point.
+  alter @vslpb[acmag] = 1
   ac dec 40 10k 2g
   let lp_tv = -v(s_lpa)/v(s_lp_out)
   set lp_tv_plot = $curplot
-  alterparam vlp=0
-  alterparam ilp=1
-  reset
+  alter @vslpb[acmag] = 0
+  alter @islpb[acmag] = 1
   ac dec 40 10k 2g
   let lp_ti = i(vslpb)/(1 - i(vslpb))
-  alterparam ilp=0
+  alter @islpb[acmag] = 0
 
   * T = (Tv Ti - 1)/(Tv + Ti + 2); Tv = -v(op-amp side)/v(network side), and
   * Ti = -i1/i2 with i1 the current from the op-amp into the network and i2 the
@@ -180,17 +180,15 @@ while state < 2
   echo "lp_pm_arm_{$tag}_deg = $&lp_pm"
 
   * bandpass loop
-  alterparam vbq=1
-  reset
+  alter @vsbqb[acmag] = 1
   ac dec 40 10k 2g
   let bq_tv = -v(s_bqa)/v(s_shout)
   set bq_tv_plot = $curplot
-  alterparam vbq=0
-  alterparam ibq=1
-  reset
+  alter @vsbqb[acmag] = 0
+  alter @isbqb[acmag] = 1
   ac dec 40 10k 2g
   let bq_ti = i(vsbqb)/(1 - i(vsbqb))
-  alterparam ibq=0
+  alter @isbqb[acmag] = 0
   let bq_t = ({$bq_tv_plot}.bq_tv*bq_ti - 1)/({$bq_tv_plot}.bq_tv + bq_ti + 2)
   let bq_mag = db(bq_t)
   let bq_ph = 180/pi*cph(bq_t)

@@ -20,8 +20,6 @@ XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdd
 
 .control
 set num_threads=1
-* no logic here, so the harness clock would only set the time step
-alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
 save xdut.zref xdut.vbl arm
 let deviations = vector(2)
 let arms = vector(2)
@@ -29,6 +27,11 @@ let k = 0
 while k < 2
   alterparam event = $&k
   reset
+
+  * The harness clock drives nothing here, but ZREF moves by up to 2 uV with the time steps through
+  * the sequence, so the clock's corners still set the steps there. It runs for 620 periods (to
+  * 6.2 us) at no swing, and then the loop only settles. A reset brings back the whole clock.
+  alter @vclk[pulse] = [ 0 0 5n 0.5n 0.5n 4.5n 10n 620 ]
   tran 1n 41.1u 0 20n
   let zref_offset = v(xdut.zref) - v(xdut.vbl)
   meas tran settled find zref_offset at=0.9u

@@ -29,10 +29,12 @@ XP130 in detector_pulse t0=4u ne=130000
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda_pin vddd_pin 0 channel
 
+* time steps around the 130 k event, at the harness clock's corners (see the control section)
+VSTEPS130 steps130 0 PULSE(0 1 3.985u 0.5n 0.5n 4.5n 10n 22)
+RSTEPS130 steps130 0 1meg
+
 .control
 set num_threads=1
-* no logic here, so the harness clock would only set the time step
-alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
 save hit
 compose steps_a values 0 1 0
 compose steps_d values 0 0 1
@@ -46,6 +48,12 @@ while k < 3
   alterparam step_a = $&a
   alterparam step_d = $&d
   reset
+
+  * The harness clock drives nothing here, but the edge times depend on the time steps by a few
+  * hundredths of a ns, so the clock's corners still set the steps through the supply step and the
+  * 60 k event. It runs for 220 periods (to 2.2 us) at no swing, and VSTEPS130 does the same from
+  * 20 ns before to 200 ns after the 130 k event. A reset brings back the whole clock.
+  alter @vclk[pulse] = [ 0 0 5n 0.5n 0.5n 4.5n 10n 220 ]
   tran 0.1n 4.4u 0 1n
   let n = length(time)
   let t = time[1,n-1]

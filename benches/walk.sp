@@ -29,8 +29,23 @@ XP130 in detector_pulse t0=7.5u ne=130000
 
 XDUT in inj ibias thr0 thr1 thr2 thr3 thr4 clr rsta zpre zfast zhold arm hit vdda vddd 0 channel
 
+* time steps around the events
+* The edge times depend on the time steps by a few hundredths of a ns, so from 20 ns before to
+* 200 ns after each event these sources put breakpoints at the harness clock's corners, as the
+* benches with the logic see them. Between the events only CLR and ZHOLD move.
+VSTEPS60 steps60 0 PULSE(0 1 1.485u 0.5n 0.5n 4.5n 10n 22)
+VSTEPS90 steps90 0 PULSE(0 1 3.485u 0.5n 0.5n 4.5n 10n 22)
+VSTEPS115 steps115 0 PULSE(0 1 5.485u 0.5n 0.5n 4.5n 10n 22)
+VSTEPS130 steps130 0 PULSE(0 1 7.485u 0.5n 0.5n 4.5n 10n 22)
+RSTEPS60 steps60 0 1meg
+RSTEPS90 steps90 0 1meg
+RSTEPS115 steps115 0 1meg
+RSTEPS130 steps130 0 1meg
+
 .control
 set num_threads=1
+* no logic here, so the harness clock is stopped
+alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
 save hit xdut.shout xdut.vbl
 tran 0.1n 8u 0 1n
 let shaped = v(xdut.shout) - v(xdut.vbl)

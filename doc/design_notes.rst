@@ -400,6 +400,19 @@ Seeded PWL noise source
    2.02 mV against 2.01 mV from ``.noise`` at tt, 1.72 against 1.72 mV at ss_cold and 2.41
    against 2.39 mV at ff_hot).
 
+Edge times that depended on the time step
+   Most channel benches without the logic let the harness clock run, some because a ``reset`` in
+   their control loop brought back the clock that the deck had stopped before the loop. Its corners
+   held every time step near 0.2 ns for the whole run. With the clock stopped the HIT edges moved
+   by up to 0.03 ns, and by as much with a uniform 0.2 ns step, so the edges hang on where the
+   steps fall and not only on their size. ``walk``, ``history_shift``, ``jitter``, ``gain`` and
+   the model's event and front-end decks now stop the clock and put breakpoints at its corners
+   only from 20 ns before to 200 ns after each event or tester step. ``supply_step`` lets the
+   clock run to 2.2 us, through the supply step and the first event, and ``startup_zref`` to
+   6.2 us, through the start-up sequence. Against runs with the clock throughout, the edges agree
+   within 0.005 ns and ZREF within 0.02 uV, while ``walk`` with its 30 mismatch samples takes half
+   the time and ``startup_zref`` a sixth.
+
 Model, logic and flow
 ---------------------
 
