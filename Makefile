@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 RTL := rtl/heron_ctrl.sv
 
-.PHONY: all rtl sim pileup loop-shift rate plots crossings test signoff pending clean layout flow
+.PHONY: all rtl sim pileup loop-shift rate powerup plots crossings test signoff pending clean layout flow
 
 all: rtl layout
 
@@ -39,6 +39,11 @@ rate: all
 	$(SIGNOFF) sim $(CONFIG) rate_train --corner tt --at part=0,1 -j 2 --out build/rate/train
 	$(SIGNOFF) sim $(CONFIG) startup_settle --corner tt --out build/rate/settle
 	@grep -rh "^train\|^settle\|_ns = \|_mv = \|^errors" --include=run.log build/rate
+
+# ZREF against the SHOUT baseline for 200 us after a power-up from 0 V, at the three corners
+powerup: all
+	$(SIGNOFF) sim $(CONFIG) powerup_settle --corner tt,ss_cold,ff_hot -j 3 --out build/powerup
+	@grep -H "^zref_\|^settle\|^sequence\|^errors" build/powerup/spec/powerup_settle/*/run.log
 
 # datasheet plots in doc/, from benches run at tt into build/plots and the drawn core
 plots: all

@@ -8,8 +8,7 @@ HERON walk after a power-up, first run: a 60 k event 1.48 us after CLR falls
 .control
 set num_threads=1
 alter @vclk[pulse] = [ 0 0 1 0.5n 0.5n 4.5n 10n ]
-save hit xdut.arm xdut.clr xdut.rsta xdut.zhold xdut.xchannel.shout xdut.xchannel.zref vdda
-save xdut.xchannel.xcore.xcrossing_slow_up
+save hit xdut.arm xdut.clr xdut.rsta xdut.zhold xdut.xchannel.shout xdut.xchannel.zref
 let stop = t_event + 0.4u
 tran 0.5n $&stop 0 3n
 let release = t_release
@@ -33,14 +32,11 @@ let hold_window = (time gt event - 0.9u) and (time lt event)
 let hold_high = vecmax((v(xdut.zhold) gt 0.9)*hold_window)
 let errors = early_edges + early_arms + (abs(sequence_us - 3.32) gt 0.03) + hold_high
 
-* ZREF against the SHOUT baseline, and the slow integrator's diode, before the event
+* ZREF against the SHOUT baseline before the event
 let zref_offset = v(xdut.xchannel.zref) - v(xdut.xchannel.shout)
-let diode_drop = v(vdda) - v(xdut.xchannel.xcore.xcrossing_slow_up)
 let before = event - 0.2u
 meas tran zref_rest avg zref_offset from=$&before to=$&event
-meas tran diode_rest avg diode_drop from=$&before to=$&event
 let zref_baseline_mv = zref_rest*1e3
-let slow_diode_mv = diode_rest*1e3
 
 * one edge, at the crossing
 let after = event + 0.4u
@@ -58,7 +54,6 @@ end
 
 echo "sequence_us = $&sequence_us"
 echo "zref_baseline_mv = $&zref_baseline_mv"
-echo "slow_diode_mv = $&slow_diode_mv"
 echo "edge_60k_ns = $&edge_60k_ns"
 echo "errors_60k = $&errors"
 .endc

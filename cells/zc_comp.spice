@@ -79,20 +79,25 @@ XMPIP pre_b PRE VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=
 XMPIN pre_b PRE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Slow integrator inputs, blind from arming (EN) until HOLD falls, half a
-* microsecond after CLR. The sense nodes are opened and shorted together, so a
-* pulse that clips the first stage cannot swing the weak-inversion pair.
+* microsecond after CLR. The sense nodes are shorted together, so a pulse that
+* clips the first stage cannot swing the weak-inversion pair.
 XMBLP1 blank_x EN VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBLP2 blank_b HOLD blank_x VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBLN1 blank_b EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMBLN2 blank_b HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMBIP blank blank_b VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMBIN blank blank_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSWP p1_filter blank p1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMSWN n1_filter blank n1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Series switches of the filter, open only while armed (en_filt is EN buffered).
+* Open, they keep the filter's 70 fF (wire and the long device's channel) off p1
+* and n1 in a decision, which would add about 0.1 ns of walk. Closed at all other
+* times, in reset too, so that the sense nodes never float and come up with the
+* first stage's outputs at power-up; after CLR the shorting switch keeps them blind.
+XMBIP en_filt enb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBIN en_filt enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMSWP p1_filter en_filt p1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSWN n1_filter en_filt n1 VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * About 1 Mohm each, always on, for a 150 ns filter with the integrator's gates.
 * Between the pulse clipping the first stage and ARM rising the sense nodes then
 * move only a few tens of mV. A switch this long would dump tens of fC of
-* channel charge on the sense nodes at each edge of blank.
+* channel charge on the sense nodes at each edge of en_filt.
 XMSRP p1_sense VSS p1_filter VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSRN n1_sense VSS n1_filter VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSWS p1_sense blank_b n1_sense VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -167,4 +172,61 @@ XMFSY ZREF FAST ZREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.12
 XMFS3 fast_out fast_b VBL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMFIP fast_b FAST VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMFIN fast_b FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Start-up of the slow integrator. After a power-up its loads sit near VDDA and its
+* mirror near 150 mV, and with 2 nA they need 100 to 300 us to reach their running
+* levels, while ZREF is held by nothing. Three small loops keep copies of those levels
+* on buses at all times, and switches put the slow nodes on the buses once ZPRE has
+* been high for about 3.5 us. That happens at power-up only, so a reset pulse in
+* mid-run (ZPRE high about 1.1 us) leaves the settled integrator alone.
+
+* timer: its capacitor rides VDDA up, so the switches are closed through the ramp
+XMUTI su_t slow_ref VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUTR su_t pre_b VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMUTC VDDA su_t VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUT1P su_enb su_t VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUT1N su_enb su_t VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMUT2P su_en su_enb VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUT2N su_en su_enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Load bus su_p: a load at the slow loads' L carries half the slow tail (two tail
+* units in series), and an lvt follower with a 1 uA sink holds its level. Its width
+* was set in simulation for a bus within 1.3 mV of the loads at the three corners.
+XMUPD su_gp su_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=24.5 L=8 ad=7.105 as=7.105 pd=49.58 ps=49.58
+XMUPS1 su_gp slow_bias su_sp1 VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUPS2 su_sp1 slow_bias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUPA VDDA su_gp su_p VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMUPB su_p IB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUPC VSS su_gp VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Mirror bus su_m: five units of the slow mirror sense a copy of the load bus's
+* current. The units are drawn like the mirror itself, because one wide device moved
+* the bus by 9 to 21 mV through the narrow-width threshold term. The follower's load
+* is a diode, so the bus cannot latch low while the bias wakes.
+XMUMI su_gm su_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=4.85 L=2 ad=1.406 as=1.406 pd=10.28 ps=10.28
+XMUMD1 su_gm su_m VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUMD2 su_gm su_m VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUMD3 su_gm su_m VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUMD4 su_gm su_m VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUMD5 su_gm su_m VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=6 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUMA VDDA su_gm su_m VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMUMB su_m su_m VSS VSS sky130_fd_pr__nfet_01v8_lvt W=54 L=1 ad=15.66 as=15.66 pd=108.6 ps=108.6
+XMUMC VSS su_gm VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode bus su_c, five units of the cascode on the mirror bus
+XMUCI su_gc su_p VDDA VDDA sky130_fd_pr__pfet_01v8 W=5.3 L=2 ad=1.537 as=1.537 pd=11.18 ps=11.18
+XMUCD1 su_gc su_c su_m VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUCD2 su_gc su_c su_m VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUCD3 su_gc su_c su_m VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUCD4 su_gc su_c su_m VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUCD5 su_gc su_c su_m VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUCA VDDA su_gc su_c VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMUCB su_c su_c su_m VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMUCC VSS su_gc VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* switches onto the buses
+XMUSWU slow_up su_enb su_p VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMUSWD slow_down su_enb su_p VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMUSWM slow_mirror su_en su_m VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMUSWC slow_cascode su_en su_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends

@@ -10,7 +10,7 @@ edges, so that a tester can take S-curves through the on-chip injection capacito
 
 The channel is meant to be placed 32 times beside an encoder, which is not part of this IP. Each
 copy holds the analog chain (preamplifier, shapers, threshold DAC and bias), the drawn core (both
-comparators, their latches and the reference loop, 192 by 188 um) and its control logic (54
+comparators, their latches and the reference loop, 195 by 265 um) and its control logic (54
 flip-flops, 81.3 um square after the kit's stock flow).
 
 Operation
@@ -32,15 +32,16 @@ The zero-crossing comparator does not compare SHOUT with VBL itself. Its referen
 held on a 3 pF capacitor by a slow integrator that watches the comparator's first-stage output and
 moves ZREF until that output averages zero. ZREF therefore sits on SHOUT's own baseline, less the
 first stage's offset, and the baseline offset of the bandpass stage and the comparator's input
-offset no longer walk the edge. The loop's time constant is about 30 us. Its capacitor sits on
-VBL, so ZREF follows the baseline when the supply moves.
+offset no longer walk the edge. The loop's time constant is about 30 us, from the end of the
+start-up sequence on, after a power-up as well. Its capacitor sits on VBL, so ZREF follows the
+baseline when the supply moves.
 
 A pulse clips the comparator's first stage, and a clipped pulse no longer has zero area, so the
 integrator is kept blind to it. From the arming edge until ZHOLD falls, 50 clocks after CLR, its
-inputs are opened and shorted together, and a 1 Mohm filter in front of them keeps the clipping
-before ARM rises from swinging them. One event then leaves at most 0.03 fC in ZREF (``rate_charge``,
-extracted core, the three corners, from the channel's sign-off run), about 9 uV on the 3 pF
-capacitor before the loop removes it.
+inputs are shorted together, and while ARM is high they are also cut off from the first stage. A
+1 Mohm filter in front of them keeps the clipping before ARM rises from swinging them. One
+event then leaves at most 0.034 fC in ZREF (``rate_charge``, extracted core, the three corners,
+from the channel's sign-off run), about 11 uV on the 3 pF capacitor before the loop removes it.
 
 The threshold is VTH = VBL + (6 + code) x LSB, with a nominal LSB of 4 mV. The six pedestal units
 keep code 0 about 24 mV above the baseline, well clear of the noise.
@@ -105,7 +106,9 @@ Pins
      - 10 uA reference current, sunk to VSS by a diode-connected NMOS
    * - THR[4:0]
      - digital in
-     - threshold code, static while events are taken; VTH settles in about 70 ns after a change
+     - threshold code, static while events are taken. VTH follows a change with a time
+       constant of about 70 ns (R_TH on the core's VTH filter), so a change of many LSB needs
+       several time constants to settle within half an LSB
    * - TEST
      - digital in
      - high: every HIT edge is counted
@@ -171,8 +174,21 @@ From the rising edge of RST_N to the falling edge of CLR takes 3.32 us at 100 MH
 synchronisation included), and each rerun of the trim adds the trim clocks already spent plus 64.
 Hits during the sequence are not counted. Note that an event during the trim whose pulse stays
 under the code's threshold does not arm and is not seen, so it can leave the trim off by up to
-about 2 mV at the highest codes until the slow loop removes it. Events that come earlier are not seen. At power-up hold RST_N low for
-at least 10 us after the supplies reach 1.71 V.
+about 2 mV at the highest codes until the slow loop removes it. Events that come earlier are
+not seen. At power-up hold RST_N low for at least 10 us after the supplies reach 1.71 V.
+
+The channel needs no wait after the sequence, after a power-up either. Two parts of the core see
+to that. The fast integrator's inputs rest on the first stage's outputs through 1 Mohm whenever
+the trim is off, so the trim starts from a biased integrator. The slow integrator runs on 2 nA a
+side, and after a power-up its loads and mirror would need 100 to 300 us to reach their running
+levels; a start-up circuit holds copies of those levels on three buses (1 uA in all) and puts
+the slow integrator's nodes on them once ZPRE has been high for about 3.5 us. That happens in the
+reset after a power-up and in any reset held that long, while a short reset pulse in mid-run
+(ZPRE high for about 1.1 us) leaves the settled integrator alone. After a power-up from 0 V (20 us
+supply ramp, RST_N released 10 us after the supplies pass 1.71 V, extracted core) ZREF stayed
+within 0.20 mV of the SHOUT baseline from the fall of CLR to 200 us after it at tt, ss_cold
+and ff_hot (``make powerup``), and a 60 k and a 130 k event 1.5 us after CLR fell walked as little
+as events from rest (row ``powerup_walk``).
 
 Count read-out
 --------------
@@ -284,7 +300,7 @@ bench at tt (0.38 mV residual with the loop on, 0.99 mV untrimmed, 1.62 mV of ba
 Integration and layout
 ----------------------
 
-The drawn core is 192 by 188 um. Its pins, floor plan and matching are described in
+The drawn core is 195 by 265 um. Its pins, floor plan and matching are described in
 ``layout/README.md``. SHOUT, VBL, VTH and ZREF run shielded from the latch outputs and CLR. The
 control logic is placed and routed by the kit's stock OpenROAD flow (sky130hd) and timed at the
 slow and fast Liberty corners with a 5% derate. The monitor resistor and capacitor of the
@@ -295,7 +311,8 @@ production test are placed once per chip, outside the channels, and are drawn as
 Open items
 ----------
 
-ZREF after a reset is not yet held within 0.1 mV of its operating point at ff_hot (0.109 mV with
-an event in the trim, extracted core), a project row, and one of 30 mismatch samples walks
-1.077 ns against the project row's 0.8 ns. The encoder and the model's comparison with runs it
-was not fitted to are not built yet. All four are listed in ``signoff/pending``.
+At one crossing of the specification's ranges, ss at 0 C and 1.71 V with low passives, ZREF
+comes back from a reset with an event in the trim 0.159 mV off its operating point against the
+project row's 0.1 mV (0.103 mV without the event; extracted core, outside CI). The encoder and
+the model's comparison with runs it was not fitted to are not built yet. All three are listed in
+``signoff/pending``.

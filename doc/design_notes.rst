@@ -187,7 +187,10 @@ Walk over mismatch still over 0.8 ns in a few samples
    dummy then added one device, which changes the mismatch draw of every sample after it, and in
    the final CI run sample 10 reached 1.077 ns while the other 29 stayed under 0.8 ns. The row is
    back in the pending list with that figure, and the result shows that a few samples still
-   depend on the draw.
+   depend on the draw. With the fast trim's inputs biased, the wider dummy on fast_b and the
+   start-up drawn, every sample stayed under 0.8 ns again (at most 0.686 ns at tt, ``signoff
+   sim`` of the walk deck with 30 samples), and the row left the pending list ("Sense filter on
+   p1 and n1 in a decision").
 
 Reference held against ground while the baseline follows the supply
    A 10 mV step on VDDA moved a 60 k edge 1 us later by 3.8 ns (extracted core, tt). VBL, and
@@ -270,9 +273,82 @@ Trim switch coupling in the drawn core
    against 0.22 fF from ZFAST, the switch's gate, so the end of the trim left about 0.33 fC
    (0.10 mV) on ZREF. A second dummy, standard-Vt, on ZFAST (``XMFSY``) takes charge back: the
    figure fell to 0.047 mV at tt and 0.035 mV at ss_cold, but reached 0.109 mV at ff_hot with the
-   event in the trim (0.078 mV without), where it now takes back too much. The row stays in the
-   pending list. The next step is to balance the two gate tracks' coupling to ZREF in the layout,
-   rather than add charge to cover it.
+   event in the trim (0.078 mV without), where it now takes back too much. With the fast inputs
+   biased this balance changed again, and the wider dummy on fast_b settled it ("First trim after
+   a power-up").
+
+First trim after a power-up
+   After a power-up from 0 V (20 us ramp, RST_N released 10 us after the supplies pass 1.71 V)
+   the first trim left ZREF 4.70 mV above the SHOUT baseline at ss_cold, and a 60 k and a 130 k
+   event 1.48 us after CLR fell walked 2.24 ns (``powerup_walk``, extracted core, heron_ctrl in
+   the loop). Every bench before it started from an operating point. The fast integrator's
+   inputs are shorted together and float whenever FAST is low, and after the ramp they sat near
+   0.2 V with the fast pair and its tail off, so the integrator was still waking when the
+   100-clock trim ended. Each input now rests on its first-stage output through a 1 Mohm PMOS
+   (W 0.42, L 20), which biases the integrator before the trim and loads p1 and n1 with 2 Mohm
+   between them while FAST is low. The same power-up then left ZREF within 0.26 mV of the
+   baseline and walked 0.24 to 0.30 ns at the three corners.
+
+   With the integrator biased the trim also settles fully within its 100 clocks, where before it
+   was still moving at its end. ZREF then came out 0.06 to 0.12 mV under its operating point
+   after a mid-run reset (``startup_zref`` 0.120 mV at ff_hot), because the charge of the trim
+   switch's turn-off had been balanced against the unfinished trim. The dummy on fast_b is
+   0.6 um wide now instead of half the switch (0.42 um), and ``startup_zref`` gave 0.008, 0.024
+   and 0.041 mV at tt, ss_cold and ff_hot with the core extracted.
+
+Slow integrator asleep after a power-up
+   The slow integrator runs on 2 nA a side. After the ramp its PMOS loads sat near VDDA (VSG of
+   50 to 100 mV against 670 to 833 mV running) and its NMOS mirror near 150 mV (234 to 362 mV
+   running), and they took 100 to 300 us to wake. Until then nothing held ZREF, which leaked
+   3.9 mV down in 100 us at ff_hot, and when the loads woke the NMOS mirror lagged the PMOS
+   output and pushed ZREF up to +6.8 mV at 200 to 300 us (development deck, 400 us after the
+   release, extracted core with the fast inputs biased). Any preset that misses the running
+   levels leaves the same kind of bump, since the charge that the mirror's gates gain or lose
+   afterwards goes into ZREF, about 70 to 80 fF times the mirror's change of voltage. Presets
+   20 mV off gave a 0.55 mV bump, and the running levels cannot be reached from a cold start
+   within 10 us at 2 nA, because a node settles as its current density over L squared.
+
+   Four attempts were recorded. Boosting the slow tail 100 times while ZPRE is high woke the
+   nodes but left them far past their running levels: ZREF drifted 8 mV after the sequence and
+   a mid-run reset moved it 6 mV. Three small loops that hold copies of the running levels on
+   buses, with switches onto the slow nodes while ZPRE is high, failed first because the mirror
+   loop latched at 0 V while the bias woke (+7.3 mV at ss_cold), and then, with diode loads,
+   because forcing the nodes in a mid-run reset imposed the buses' few mV of error
+   (``startup_zref`` 0.29 mV at ff_hot). The fourth, now in the design, adds a timer that closes
+   the switches only once ZPRE has been high for about 3.5 us. Its capacitor rides VDDA at
+   power-up, so the switches are closed through the ramp and the reset, while a mid-run reset
+   (ZPRE high about 1.1 us) leaves the integrator alone. The loops' sense devices copy the slow
+   devices at their own L, and the mirror and cascode copies are five separate units each,
+   because one wide device moved the buses 9 to 21 mV through the narrow-width threshold term.
+   The buses sit within 1.3 mV (loads), 3.8 mV (mirror) and 9.6 mV (cascode) of the running
+   nodes, and they cost 1 uA. With the start-up drawn (the core is now 195 by 265 um, from 192 by
+   188) and extracted, ZREF stayed within 0.20 mV of the SHOUT baseline from the end of the
+   sequence to 200 us after it at the three corners (``make powerup``: 0.087, 0.106 and 0.199 mV
+   at tt, ss_cold and ff_hot), ``powerup_walk`` gave 0.33, 0.37 and 0.30 ns with ZREF -0.03,
+   -0.02 and -0.12 mV off the baseline before the events, and ``startup_zref`` gave 0.023, 0.020
+   and 0.056 mV (``signoff sim`` of those rows at the three corners).
+
+Sense filter on p1 and n1 in a decision
+   To keep the sense nodes from floating through the reset after a power-up, the filter's series
+   switches (MSWP, MSWN) were first made always on. The walk at tt then rose from 0.23 to
+   0.35 ns and the edge came 1.1 ns later (walk deck, extracted core with the start-up drawn, the
+   same netlist with only those two gates changed), because p1 and n1 carried the filter side in
+   every decision: the wire of p1_filter and n1_filter (35 fF each) and the drain share of the
+   long filter device's channel, about half its 70 fF of gate. The 30-sample walk reached
+   0.759 ns against 0.8. The switches now open while armed (their gate is EN buffered, from
+   enb) and are closed at every other time, in reset too, so the sense nodes still come up with
+   the first stage. After CLR the shorting switch alone keeps the integrator blind until ZHOLD
+   falls. The redrawn core gave a walk of 0.23, 0.29 and 0.24 ns at tt, ss_cold and ff_hot,
+   ``rate_charge`` 0.018, 0.034 and 0.012 fC, ``startup_zref`` 0.018, 0.022 and 0.053 mV,
+   ``powerup_walk`` 0.24, 0.27 and 0.25 ns (``signoff sim`` of those rows), and ZREF stayed
+   within 0.087, 0.111 and 0.197 mV of the SHOUT baseline for 200 us after a power-up
+   (``make powerup``). The walk over the 30 mismatch samples at tt was at most 0.686 ns.
+
+   At the five crossings of the specification's ranges (``signoff sim benches/crossings.toml``)
+   ``powerup_walk`` gave 0.03 to 0.46 ns, with ZREF within 0.11 mV of the SHOUT baseline.
+   ``startup_zref`` missed at ss 0 C with low passives: 0.159 mV with an event in the trim, against 0.101 mV on the core before the fast
+   inputs were biased and 0.181 mV with them biased and the wider dummy, before the start-up. It
+   is listed in the pending list, not yet analysed.
 
 SHOUT loaded by a stand-in
    The stability bench loaded SHOUT with 53 fF while the core presents about 0.4 to 0.5 pF. It

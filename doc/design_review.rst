@@ -1,15 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by readings that worked concrete cases by hand at
-the worst corner. A second reading of the plan and the specification found four more cases
-(R10 to R13). The first channel was then read as at a design review and run in cases its benches
-never held (R14 to R17), and the change that answered them was read once more (R18 to R21). The
-channel with its core drawn and extracted was then run where no bench looked (supply steps, event
-trains, the time since the last event, the loop's start, the model against runs it was not fitted
-to), which gave R22 to R31 and R37 to R39, and the change that answered them was read once more
-(R32 to R36). Each row gives the failing case, how bad it was, the fix now in the design, and the
-bench or run that covers it. Benches are under ``benches/`` and run through ``signoff``.
+The plan was reviewed before any circuit was drawn, by readings that worked concrete cases by hand
+at the worst corner. A second reading of the plan and the specification found four more cases (R10
+to R13). The first channel was then read as at a design review and run in cases its benches never
+held (R14 to R17), and the change that answered them was read once more (R18 to R21). The channel
+with its core drawn and extracted was then run where no bench looked (supply steps, event trains,
+the time since the last event, the loop's start, the model against runs it was not fitted to), which
+gave R22 to R31 and R37 to R39, and the change that answered them was read once more (R32 to R36). A
+power-up from 0 V, which no bench had run, gave R40. Each row gives the failing case, how bad it
+was, the fix now in the design, and the bench or run that covers it. Benches are under ``benches/``
+and run through ``signoff``.
 
 .. list-table::
    :header-rows: 1
@@ -132,8 +133,7 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - The comparator's reference is ZREF, held by a slow offset-cancelling loop on its first
        stage's output.
      - ``walk_mismatch``, a project row: walk over 30 fixed-seed samples, at most 0.8 ns in every
-       sample. Worst 0.818 ns on the extracted core after three attempts, so it is listed in
-       ``signoff/pending``
+       sample, met on the extracted core (the results table gives the worst sample)
    * - R16
      - Mf passes about 13 nA at rest, not the 20 nA of its comment.
      - comment wrong
@@ -204,8 +204,8 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - The fast output rests on VBL while FAST is low and has its own input switches; the slow
        integrator is blind in the precharge and from the handover until ZHOLD falls, across RSTA's
        fall.
-     - ``startup_zref`` (project row, every corner; open at ff_hot, 0.109 mV, in
-       ``signoff/pending``); the 200 us run in ``make rate``
+     - ``startup_zref`` (project row, every corner, met on the extracted core); the 200 us run
+       in ``make rate``
    * - R26
      - The stability bench loaded SHOUT with 53 fF; the drawn core presents about ten times that.
      - margin overstated
@@ -286,3 +286,9 @@ bench or run that covers it. Benches are under ``benches/`` and run through ``si
      - figure 2 to 3.5 % optimistic
      - Not built yet, as R28.
      - open, in ``signoff/pending``
+   * - R40
+     - After a power-up the first trim leaves ZREF 4.7 mV high (2.24 ns walk, ss_cold) and the
+       slow loop sleeps 100 to 300 us.
+     - walk missed after power-up
+     - Fast inputs biased through 1 Mohm; start-up for the slow integrator.
+     - ``powerup_walk``

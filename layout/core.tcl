@@ -390,9 +390,12 @@ proc row_centres {x0 specs {gap 0.8}} {
     return $centres
 }
 
-# ring joined to its supply track in the channel below
-proc tie_ring {ring ch net} {
-    lassign $ring x0 y0
+# ring joined to its supply track in the channel below, or above from its top edge
+proc tie_ring {ring ch net {edge bottom}} {
+    lassign $ring x0 y0 - y1
+    if {$edge eq "top"} {
+        set y0 $y1
+    }
     stub $ch [net_of $net] [expr {$x0 + 0.5}] $y0
 }
 
@@ -647,6 +650,23 @@ set loop_sizes {
     MPRP  {1 0.15 1}
     MPIP  {1 0.15 1}
     MFIP  {1 0.15 1}
+    MUTR  {0.42 0.15 1}
+    MUTI  {1 16 1}
+    MUTC  {3 3 1}
+    MUTP  {1 0.15 1}
+    MUTN  {0.5 0.15 1}
+    MUSW  {0.42 0.15 1}
+    MUPS  {1 8 1}
+    MUPB  {1 2 1}
+    MUF   {5 0.15 1}
+    MUCAP {4 4 1}
+    MUPD  {12.25 8 2}
+    MUMI  {4.85 2 1}
+    MUCI  {5.3 2 1}
+    MUMD  {4 6 1}
+    MUCD  {2 2 1}
+    MUMB  {4.5 1 12}
+    MUCB  {5 1 3}
 }
 set zref_cap_size 38.7
 
@@ -689,8 +709,9 @@ proc draw_zc {x0} {
 
     # Bias resistors of the fast inputs, side by side under the load channel,
     # every terminal up. The p1 and n1 ends sit just past those nets' last
-    # stubs, so the two tracks grow by about the same length.
-    set resistor_ring [mos_row $x0 [list [zc_spec zcMFRN MSR $p 77.6] [zc_spec zcMFRP MSR $p 99.5]]]
+    # stubs, so neither track grows by more than about 5 um.
+    set resistor_ring [mos_row $x0 [list [zc_spec zcMFRN MSR $p [expr {$x0 + 11.6}]] \
+        [zc_spec zcMFRP MSR $p [expr {$x0 + 33.5}]]]]
 
     # loads of both stages (ABBA) with the loop's input switches between them,
     # and the Widlar degeneration
@@ -713,7 +734,7 @@ proc draw_zc {x0} {
         [list [expr {$x0 + 21.2}] 0.69 $zc_load2_length {zcRD3 zcR2A1 zcR2B1 zcR2B2 zcR2A2 zcRD4}] \
         [list [expr {$x0 + 29.6}] 1.41 $zc_degen_length {zcRD5 zcRG1 zcRG2 zcRD6}]]
     set cursor [expr {max($cursor, $top)}]
-    channel_here zc_load_t {VSS b2 VSS a2 VSS p_mid n_mid VDDA degen_mid|blank|ZFAST fast_b}
+    channel_here zc_load_t {VSS b2 VSS a2 VSS p_mid n_mid VDDA degen_mid|en_filt|ZFAST fast_b}
     wire zc_load_b {
         zcMFRN {d n1_fast s n1 g VSS} zcMFRP {d p1 s p1_fast g VSS}
         zcRD1 {b VSS} zcRD2 {b VSS} zcRD3 {b VSS} zcRD4 {b VSS} zcRD5 {b VSS} zcRD6 {b VSS}
@@ -728,7 +749,7 @@ proc draw_zc {x0} {
         zcR1P1 {t p_mid} zcR1P2 {t p_mid} zcR1N1 {t n_mid} zcR1N2 {t n_mid}
         zcR2A1 {t VDDA} zcR2A2 {t a2} zcR2B1 {t VDDA} zcR2B2 {t b2}
         zcRG1 {t degen_mid} zcRG2 {t degen_mid}
-        zcMSWP {g blank} zcMSWN {g blank} zcMFWP {g fast_b} zcMFWN {g fast_b} zcMFWS {g ZFAST}
+        zcMSWP {g en_filt} zcMSWN {g en_filt} zcMFWP {g fast_b} zcMFWN {g fast_b} zcMFWS {g ZFAST}
     }
 
     # second-stage pair (ABBA), latch pair and hold steering, gates down to
@@ -774,17 +795,17 @@ proc draw_zc {x0} {
         zcM3A {d a2 s tail3} zcM3B {d b2 s tail3}
         zcMS1 {d tail2 s steer} zcMS2 {d a2 s steer} zcMENN {d enb s VSS} zcMEBN {d enbuf s VSS}
         zcM4A {g a2} zcM4B {g b2} zcM7A {g nmir} zcM7B {g nmir} zcMI1N {g cmp} zcMI2N {g zcb}
-        zcMBLN1 {g ARM} zcMBLN2 {g ZHOLD} zcMBIN {g blank_b}
+        zcMBLN1 {g ARM} zcMBLN2 {g ZHOLD} zcMBIN {g enb}
     }
     # Both rows' drains meet in one channel. An nmos stub rises from below and
     # a pmos stub drops from above at nearly the same x, so every net that only
     # the nmos reach lies below the shared nets and every pmos-only net above.
-    channel_here zc_level_d {IB VSS tail4 pa|nmir|zcb|blank_b VSS pb|cmp|ZCO|blank VDDA enb enbuf blank_x}
+    channel_here zc_level_d {IB VSS tail4 pa|nmir|zcb|blank_b VSS pb|cmp|ZCO|en_filt VDDA enb enbuf blank_x}
     wire zc_level_d {
         zcMKA {d VSS s pa g IB} zcMKB {d VSS s pb g IB}
         zcM4A {d pa s tail4} zcM4B {d pb s tail4} zcM7A {d VSS s nmir} zcM7B {d VSS s cmp}
         zcMI1N {d zcb s VSS} zcMI2N {d ZCO s VSS}
-        zcMBLN1 {d blank_b s VSS} zcMBLN2 {d blank_b s VSS} zcMBIN {d blank s VSS}
+        zcMBLN1 {d blank_b s VSS} zcMBLN2 {d blank_b s VSS} zcMBIN {d en_filt s VSS}
     }
 
     # enable inverters and the blanking gate on the left, the level stage's
@@ -802,12 +823,12 @@ proc draw_zc {x0} {
     wire zc_level_d {
         zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d VDDA s pa} zcM5B {d VDDA s pb}
         zcM6A {d VDDA s cmp} zcM6B {d VDDA s nmir} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
-        zcMBLP1 {d VDDA s blank_x} zcMBLP2 {d blank_x s blank_b} zcMBIP {d blank s VDDA}
+        zcMBLP1 {d VDDA s blank_x} zcMBLP2 {d blank_x s blank_b} zcMBIP {d en_filt s VDDA}
     }
     channel_here zc_pmos_g {VSS ARM enb pb|cmp VSS pa|zcb ZHOLD blank_b}
     wire zc_pmos_g {
         zcMENP {g ARM} zcMEBP {g enb} zcM5A {g pa} zcM5B {g pb} zcM6A {g pa} zcM6B {g pb}
-        zcMI1P {g cmp} zcMI2P {g zcb} zcMBLP1 {g ARM} zcMBLP2 {g ZHOLD} zcMBIP {g blank_b}
+        zcMI1P {g cmp} zcMI2P {g zcb} zcMBLP1 {g ARM} zcMBLP2 {g ZHOLD} zcMBIP {g enb}
     }
 
     # Sense filter and the sense nodes' shorting switch, at the top of the
@@ -842,12 +863,12 @@ proc draw_zc {x0} {
 
     # blanking gate's nets at the column's left edge
     local_riser blank_b [expr {$x0 + 0.4}] {zc_logic_t zc_level_d zc_pmos_g zc_filter_g}
-    local_riser blank [expr {$x0 + 1.2}] {zc_load_t zc_level_d}
+    local_riser en_filt [expr {$x0 + 1.2}] {zc_load_t zc_level_d}
     local_riser ZHOLD [expr {$x0 + 2.0}] {zc_logic_t zc_pmos_g}
 }
 
 proc draw_loop {x0} {
-    global zref_cap_size
+    global zref_cap_size cursor
     set n nfet_01v8
     set lvt nfet_01v8_lvt
     set p pfet_01v8
@@ -869,7 +890,7 @@ proc draw_loop {x0} {
         [loop_spec lpMSU MSI $n] [loop_spec lpMSD MSI $n] [loop_spec lpMSMD MSM $n] [loop_spec lpMSMO MSM $n] \
         [loop_spec lpMSMC MSC $n] [loop_spec lpMSMK MSC $n]]]
     tie_ring $ring loop_n2_sd VSS
-    channel_here loop_n2_g {VSS n1_sense VSS p1_sense VSS slow_mirror slow_cascode}
+    channel_here loop_n2_g {VSS n1_sense VSS p1_sense VSS slow_mirror slow_cascode slow_down slow_up VSS su_m su_c su_p}
     wire loop_n2_sd {
         lpMSU {d slow_up s slow_tail} lpMSD {d slow_down s slow_tail}
         lpMSMD {d slow_mirror s VSS} lpMSMO {d slow_drain s VSS}
@@ -880,28 +901,134 @@ proc draw_loop {x0} {
         lpMSMC {g slow_cascode} lpMSMK {g slow_cascode}
     }
 
-    # fast integrator, its mirror, the output switch with its VBL clamp and the
-    # precharge switch
+    # Start-up of the slow integrator, between its gate channel and the fast
+    # integrator. The switches sit right over the slow nodes' tracks, so each
+    # slow node gains one drain stub. A short device needs its gate on the
+    # other side from source and drain, so the sources drop to the buses as
+    # well, above a VSS track. The gates go up, and su_en and su_enb never
+    # enter a channel with a slow node.
+    set base $cursor
+    set timer [mos_row [expr {$x0 + 7.9}] [list [loop_spec lpMUTI MUTI $p] [loop_spec lpMUTC MUTC $p]]]
+    set top $cursor
+    set cursor $base
+    set mirror_switches [mos_row [expr {$x0 + 32.54}] [list \
+        [loop_spec lpMUSWM MUSW $n] [loop_spec lpMUSWC MUSW $n]]]
+    set cursor $base
+    set load_switches [mos_row [expr {$x0 + 38.4}] [list \
+        [loop_spec lpMUSWD MUSW $p] [loop_spec lpMUSWU MUSW $p]]]
+    set cursor [expr {max($cursor, $top)}]
+    wire loop_n2_g {
+        lpMUSWM {d su_m s slow_mirror} lpMUSWC {d su_c s slow_cascode}
+        lpMUSWD {d su_p s slow_down} lpMUSWU {d su_p s slow_up}
+    }
+
+    # timer inverters
+    channel_here loop_su1 {slow_ref VDDA su_t VSS su_en su_enb}
+    tie_ring $timer loop_su1 VDDA top
+    tie_ring $mirror_switches loop_su1 VSS top
+    tie_ring $load_switches loop_su1 VDDA top
+    set base $cursor
+    set ring [mos_row [expr {$x0 + 10.0}] [list [loop_spec lpMUT1P MUTP $p] [loop_spec lpMUT2P MUTP $p]]]
+    tie_ring $ring loop_su1 VDDA
+    set top $cursor
+    set cursor $base
+    set ring [mos_row [expr {$x0 + 15.86}] [list [loop_spec lpMUT1N MUTN $n] [loop_spec lpMUT2N MUTN $n]]]
+    tie_ring $ring loop_su1 VSS
+    set cursor [expr {max($cursor, $top)}]
+    wire loop_su1 {
+        lpMUTI {g slow_ref d su_t s VDDA} lpMUTC {g su_t d VDDA s VDDA}
+        lpMUSWM {g su_en} lpMUSWC {g su_en} lpMUSWD {g su_enb} lpMUSWU {g su_enb}
+        lpMUT1P {d su_enb s VDDA} lpMUT2P {d su_en s VDDA} lpMUT1N {d su_enb s VSS} lpMUT2N {d su_en s VSS}
+    }
+
+    # load bus: tail copies, follower and its sink
+    channel_here loop_su2 {su_t su_enb VDDA su_p VSS}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMUPC MUCAP $n] [loop_spec lpMUPS2 MUPS $n] [loop_spec lpMUPS1 MUPS $n] \
+        [loop_spec lpMUPB MUPB $n] [loop_spec lpMUPA MUF $lvt]]]
+    tie_ring $ring loop_su2 VSS
+    wire loop_su2 {
+        lpMUT1P {g su_t} lpMUT1N {g su_t} lpMUT2P {g su_enb} lpMUT2N {g su_enb}
+        lpMUPB {d su_p s VSS} lpMUPA {d VDDA s su_p}
+    }
+
+    # bus loads and the followers' capacitors
+    channel_here loop_su3 {IB VSS slow_bias su_sp1 su_gp VDDA su_p}
+    set base $cursor
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMUPD MUPD $p] [loop_spec lpMUMI MUMI $p] [loop_spec lpMUCI MUCI $p]]]
+    tie_ring $ring loop_su3 VDDA
+    set top $cursor
+    set cursor $base
+    set capacitors [mos_row [expr {$x0 + 27.2}] [list [loop_spec lpMUMC MUCAP $n] [loop_spec lpMUCC MUCAP $n]]]
+    set cursor [expr {max($cursor, $top)}]
+    wire loop_su3 {
+        lpMUPC {g su_gp d VSS s VSS} lpMUPS2 {d VSS s su_sp1 g slow_bias} lpMUPS1 {d su_sp1 s su_gp g slow_bias}
+        lpMUPB {g IB} lpMUPA {g su_gp}
+        lpMUPD {d VDDA s su_gp g su_p} lpMUMI {g su_p s VDDA} lpMUCI {g su_p s VDDA}
+    }
+
+    # mirror bus: five units like the slow mirror, and both followers
+    channel_here loop_su4 {su_gc su_gm VSS}
+    tie_ring $capacitors loop_su4 VSS top
+    set ring [mos_row [expr {$x0 + 0.8}] [list \
+        [loop_spec lpMUMD1 MUMD $n] [loop_spec lpMUMD2 MUMD $n] [loop_spec lpMUMD3 MUMD $n] \
+        [loop_spec lpMUMD4 MUMD $n] [loop_spec lpMUMD5 MUMD $n] \
+        [loop_spec lpMUMA MUF $lvt] [loop_spec lpMUCA MUF $lvt]]]
+    tie_ring $ring loop_su4 VSS
+    wire loop_su4 {
+        lpMUMI {d su_gm} lpMUCI {d su_gc} lpMUMC {g su_gm d VSS s VSS} lpMUCC {g su_gc d VSS s VSS}
+        lpMUMD1 {d su_gm s VSS} lpMUMD2 {d su_gm s VSS} lpMUMD3 {d su_gm s VSS}
+        lpMUMD4 {d su_gm s VSS} lpMUMD5 {d su_gm s VSS} lpMUMA {g su_gm} lpMUCA {g su_gc}
+    }
+
+    # cascode bus: five units like the slow cascode, and both diodes
+    channel_here loop_su5 {VDDA su_m su_c su_gc VSS}
+    set ring [mos_row $x0 [list \
+        [loop_spec lpMUCD1 MUCD $n] [loop_spec lpMUCD2 MUCD $n] [loop_spec lpMUCD3 MUCD $n] \
+        [loop_spec lpMUCD4 MUCD $n] [loop_spec lpMUCD5 MUCD $n] \
+        [loop_spec lpMUCB MUCB $lvt] [loop_spec lpMUMB MUMB $lvt [expr {$x0 + 31.87}]]]]
+    tie_ring $ring loop_su5 VSS
+    wire loop_su5 {
+        lpMUMD1 {g su_m} lpMUMD2 {g su_m} lpMUMD3 {g su_m} lpMUMD4 {g su_m} lpMUMD5 {g su_m}
+        lpMUMA {d VDDA s su_m} lpMUCA {d VDDA s su_c}
+        lpMUCD1 {d su_gc s su_m g su_c} lpMUCD2 {d su_gc s su_m g su_c} lpMUCD3 {d su_gc s su_m g su_c}
+        lpMUCD4 {d su_gc s su_m g su_c} lpMUCD5 {d su_gc s su_m g su_c}
+        lpMUCB {d su_c s su_m g su_c} lpMUMB {d VSS s su_m g su_m}
+    }
+    local_riser su_p [expr {$x0 + 31.0}] {loop_n2_g loop_su2 loop_su3}
+    local_riser su_m [expr {$x0 + 32.2}] {loop_n2_g loop_su5}
+    local_riser su_c [expr {$x0 + 36.6}] {loop_n2_g loop_su5}
+    local_riser su_enb [expr {$x0 + 20.9}] {loop_su1 loop_su2}
+    local_riser su_gc [expr {$x0 + 17.5}] {loop_su4 loop_su5}
+
+    # Fast integrator, its mirror, the output switch with its VBL clamp and the
+    # precharge switch. The start-up timer's pull-down MUTR sits at the end of
+    # this row with its gate on the pre_b track already here, so pre_b gains
+    # only a gate stub. Its drain su_t drops to the timer on its own riser.
     channel_here loop_n3_sd {VBL ZREF VBL VSS fast_tail fast_up fast_down fast_mirror fast_drain fast_cascode fast_out fast_b pre_b}
     set ring [mos_row $x0 [list \
         [loop_spec lpMFU MFI $n] [loop_spec lpMFD MFI $n] [loop_spec lpMFMD MFM $n] [loop_spec lpMFMO MFM $n] \
         [loop_spec lpMFMC MFM $n] [loop_spec lpMFMK MFM $n] [loop_spec lpMFS1 MFS1 $lvt] \
         [loop_spec lpMFSX MFSX $lvt] [loop_spec lpMFSY MFSY $n] [loop_spec lpMFS3 MFS3 $n] \
-        [loop_spec lpMFIN MFIN $n] [loop_spec lpMPIN MPIN $n] [loop_spec lpMPRN MPRN $n]]]
+        [loop_spec lpMFIN MFIN $n] [loop_spec lpMPIN MPIN $n] [loop_spec lpMPRN MPRN $n] \
+        [loop_spec lpMUTR MUTR $n [expr {$x0 + 29.5}]]]]
     tie_ring $ring loop_n3_sd VSS
-    channel_here loop_n3_g {VSS n1_fast VSS p1_fast VSS fast_mirror fast_cascode ZFAST fast_b ZPRE}
+    channel_here loop_n3_g {VSS n1_fast VSS p1_fast VSS fast_mirror fast_cascode ZFAST fast_b ZPRE su_t}
     wire loop_n3_sd {
         lpMFU {d fast_up s fast_tail} lpMFD {d fast_down s fast_tail}
         lpMFMD {d fast_mirror s VSS} lpMFMO {d fast_drain s VSS}
         lpMFMC {d fast_cascode s fast_mirror} lpMFMK {d fast_out s fast_drain}
         lpMFS1 {d ZREF s fast_out} lpMFSX {d ZREF s ZREF} lpMFSY {d ZREF s ZREF} lpMFS3 {d fast_out s VBL}
-        lpMFIN {d fast_b s VSS} lpMPIN {d pre_b s VSS} lpMPRN {d ZREF s VBL}
+        lpMFIN {d fast_b s VSS} lpMPIN {d pre_b s VSS} lpMPRN {d ZREF s VBL} lpMUTR {g pre_b}
     }
     wire loop_n3_g {
         lpMFU {g n1_fast} lpMFD {g p1_fast} lpMFMD {g fast_mirror} lpMFMO {g fast_mirror}
         lpMFMC {g fast_cascode} lpMFMK {g fast_cascode} lpMFS1 {g ZFAST} lpMFSX {g fast_b}
         lpMFSY {g ZFAST} lpMFS3 {g fast_b} lpMFIN {g ZFAST} lpMPIN {g ZPRE} lpMPRN {g ZPRE}
+        lpMUTR {d su_t s VSS}
     }
+    local_riser su_t [expr {$x0 + 8.0}] {loop_su1 loop_su2 loop_n3_g}
 
     # slow tail reference: one wide device against five narrow ones in series
     channel_here loop_p1_sd {VDDA slow_ref slow_s1 slow_s2 slow_s3 slow_s4 slow_bias}
@@ -1077,10 +1204,10 @@ box values 0 0 0 0
 
 set loop_x 0.0
 set loop_field 43.2
-set zc_x 66.0
-set zc_field 113.0
-set right_field 136.0
-set right_x 160.0
+set zc_x 69.2
+set zc_field 116.2
+set right_field 139.2
+set right_x 163.2
 
 set column bridge
 set scope zc
@@ -1117,9 +1244,17 @@ cap_tap CVTH bottom vth_cap VBL
 # The sense and filter risers share 90 um of height, and coupling between them
 # would bypass the 1 Mohm, so a VSS riser lies between them. Another
 # keeps the ARM riser off the filter ends. In the loop's field the sense
-# risers stand between VSS and IB_ZC, away from the fast inputs.
+# risers stand between VSS and VDDA, away from the fast inputs.
+# Magic couples risers up to 8 um apart and gives a shield riser between them
+# little credit, so in the loop's field pre_b stands among the fast
+# integrator's risers, more than 8 um from every slow node. The field ends with
+# the two short slow risers, which stay below the blanking gate's risers at the
+# edge of the next column.
 set ends [list \
-    [riser_field $loop_field loop {VBL ZREF VBL VSS zc_p1_sense zc_n1_sense}] \
+    [riser_field $loop_field loop {VBL ZREF VBL VSS zc_p1_sense zc_n1_sense VDDA IB_ZC VSS
+        ZFAST ZPRE zc_pre_b zc_fast_b zc_fast_cascode zc_fast_down zc_fast_mirror zc_fast_out zc_fast_tail
+        zc_fast_up VSS zc_n1_fast zc_p1_fast VSS zc_slow_bias zc_slow_ref zc_slow_cascode zc_slow_down
+        zc_slow_up VSS zc_slow_tail zc_slow_mirror}] \
     [riser_field $zc_field zc {VSS SHOUT VSS VBL ZREF VBL zc_p1_sense zc_n1_sense VSS zc_n1_filter zc_p1_filter VSS}] \
     [riser_field $right_field right {VSS SHOUT VSS VTH VSS VBL VSS}]]
 puts "riser fields end at $ends"

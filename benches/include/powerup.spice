@@ -24,8 +24,13 @@ XBHIT hit 0 0 vddd vddd hit_in sky130_fd_sc_hd__buf_2
 
 * clock from 0.2 us before the release to the end
 * A raised cosine from a B source, as in the start-up bench, so that the long quiet ramp takes
-* long steps. The harness clock is stopped in the control section.
-BCLK_BURST s_clk 0 V={time > t_release - 0.2u ? 0.5*vddd*(1 - cos(2*pi*1e8*(time - t_release + 0.2u))) : 0}
+* long steps. The harness clock is stopped in the control section. A deck that runs long after
+* the sequence sets clock_periods instead: a pulse source then gives that many periods, and its
+* corners let the time step grow once it stops.
+.param clock_periods=0
+BCLK_BURST s_clk clk_pulse V={clock_periods == 0 && time > t_release - 0.2u ?
++ 0.5*vddd*(1 - cos(2*pi*1e8*(time - t_release + 0.2u))) : 0}
+VCLK_PULSE clk_pulse 0 PULSE(0 {vddd} {clock_periods > 0 ? t_release - 0.2u : 1} 0.5n 0.5n 4.5n 10n {max(clock_periods, 1)})
 RCLK_BURST s_clk clk_burst 50
 
 XEVENT in detector_pulse t0={t_event} ne={ne}

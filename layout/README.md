@@ -10,18 +10,61 @@ The picture shows n-well, diffusion, poly, li1, met1 to met4 and the MIM layer (
 
 ## Floor plan
 
-The core is about 192 by 188 um and has three columns of rows, each with a riser field on its
+The core is about 195 by 265 um and has three columns of rows, each with a riser field on its
 right-hand side (the arming column has its field on the left).
 
 | Column | Rows, from the bottom up |
 |---|---|
-| reference loop | slow and fast tail bias, slow integrator pair and mirror, fast integrator with its mirror, the output switch with its VBL clamp and the precharge switch, the PMOS of the slow tail reference, the slow loads, the fast loads with the inverters, the ZREF capacitor (38.7 um, bottom plate on VBL) |
-| zero-crossing comparator | bias mirror and tails, input pair, loads of both stages with the loop's four input switches between them, the Widlar degeneration with the fast inputs' shorting switch beside it, second-stage pair with the latch pair and hold steering, the level stage's NMOS row with the two bleeds beside the NMOS of the blanking gate, then its PMOS row (mirrors and buffer) beside the enable inverters and the PMOS of the blanking gate, and at the top the two sense filter devices with the sense nodes' shorting switch |
+| reference loop | slow and fast tail bias, slow integrator pair and mirror, the start-up of the slow integrator in six rows (below), fast integrator with its mirror, the output switch with its VBL clamp, the precharge switch and the start-up timer's pull-down, the PMOS of the slow tail reference, the slow loads, the fast loads with the inverters, the ZREF capacitor (38.7 um, bottom plate on VBL) |
+| zero-crossing comparator | bias mirror and tails, input pair, the fast inputs' two bias resistors, loads of both stages with the loop's four input switches between them, the Widlar degeneration with the fast inputs' shorting switch beside it, second-stage pair with the latch pair and hold steering, the level stage's NMOS row with the two bleeds beside the NMOS of the blanking gate, then its PMOS row (mirrors and buffer) beside the enable inverters and the PMOS of the blanking gate, and at the top the two sense filter devices with the sense nodes' shorting switch |
 | arming comparator and latches | bias and both tails, the second stage's PMOS row and its NMOS row, input pair, loads, then the arming and hit latches and the VTH capacitor |
 
 The bridge channel under all three columns joins the nets that pass between them (SHOUT,
 VBL, ZREF, ARM, ZFAST, IB_ZC, fast_b, the sense nodes, the fast integrator's inputs and the
 supplies).
+
+## Start-up of the slow integrator
+
+The start-up (the devices XMU* of `zc_comp`) sits in the loop column between the slow
+integrator's gate channel and the fast integrator, at y = 38.6 to 109.1 um and x = 0 to
+42.7 um. Its rows, from the bottom up, are listed below. Every net of its own (the buses
+su_p, su_m and su_c, the followers' gates, su_t, su_en and su_enb) stays in the start-up's
+channels and rises on met4 over its devices, so none of them enters the riser field.
+
+| Row | Devices |
+|---|---|
+| switches and timer | MUTI and MUTC, then the switches MUSWM and MUSWC, then MUSWD and MUSWU |
+| timer inverters | MUT1P and MUT2P, MUT1N and MUT2N |
+| load bus, NMOS | MUPC, MUPS2, MUPS1, MUPB and the follower MUPA |
+| bus loads | MUPD (two fingers of 12.25 um), MUMI and MUCI, beside the capacitors MUMC and MUCC |
+| mirror bus | the units MUMD1 to MUMD5 and the followers MUMA and MUCA |
+| cascode bus | the units MUCD1 to MUCD5, MUCB (three fingers of 5 um) and MUMB (twelve fingers of 4.5 um) |
+
+The mirror and cascode units are separate W 4 L 6 and W 2 L 2 devices side by side, drawn
+like MSMD/MSMO and MSMC/MSMK, because one wide device would not copy the mirror's
+narrow-width threshold. The switches sit directly over the top of the slow integrator's gate
+channel, where slow_mirror and slow_cascode run and slow_down and slow_up have a
+track each. The switches' sources drop to the bus tracks at the top of that channel, with a
+VSS track between them and the slow nodes, and their gates go up into the timer's channel.
+Each slow node gains a single met2 drain stub of 5.4 um (slow_up) to 7.8 um (slow_mirror),
+which crosses the VSS and bus tracks. su_en, su_enb and su_t never share a channel with a
+slow node.
+
+pre_b gets no new track. The timer's pull-down MUTR sits at the right end of the fast
+integrator's row with its gate on the pre_b track already in that row's channel, and its
+drain su_t drops to the timer on its own riser at x = 8 um. In the field the pre_b riser
+stands among the fast integrator's risers. Magic couples met4 risers up to 8 um apart (the
+kit's side halo) and credits a shield riser between them very little, so distance is what
+keeps pre_b off the slow nodes, and the nearest slow riser is 9.6 um away.
+
+The start-up takes 76 um of the column's height, so every field riser that crosses it is that
+much longer, which adds to the wiring of the slow nodes, of the fast integrator's inputs and of
+ZREF (see the results). The loop's field holds, from the left: VBL, ZREF, VBL, VSS, the
+sense nodes, VDDA, IB_ZC, VSS, ZFAST, ZPRE, pre_b and the fast integrator's nets, VSS,
+n1_fast, p1_fast, VSS, slow_bias, slow_ref, slow_cascode, slow_down, slow_up, VSS, slow_tail
+and slow_mirror. The two short slow risers come last because they end below the blanking
+gate's risers at the left edge of the comparator's column; slow_up's riser is tall enough to
+pick up blank_b there, so it stands further left.
 
 ## Routing
 
@@ -55,19 +98,27 @@ neighbouring tracks, and a VSS or supply track runs between them.
 | ZCO | its track in that channel runs straight across both riser fields to the hit latch |
 | hit_n, hit_q, hit_b | risers over the hit latch, tracks packed next to the rows |
 
-The blanking gate (the NOR of ARM and ZHOLD, and its inverter) sits at the left end of the
-level stage's two rows, its NMOS under the enable inverters. Its nets blank, blank_b and ZHOLD
-rise on met4 at the column's left edge and stay out of the field.
+The blanking gate (the NOR of ARM and ZHOLD) and the inverter that drives the filter's series
+switches from enb sit at the left end of the level stage's two rows, their NMOS under the enable
+inverters. Their nets blank_b, en_filt and ZHOLD rise on met4 at the column's left edge and stay
+out of the field.
 
 The first stage feeds the loop through four small PMOS switches in the load band between the
-two loads: MSWP and MSWN to the sense filter (gate blank), and MFWP and MFWN to the fast
-integrator (gate fast_b). Each side's two switches face each other across their p1 or n1
-column, and the n1 pair comes first because the p1 riser is nearer the row. Their drains and
+two loads: MSWP and MSWN to the sense filter (gate en_filt, open while armed), and MFWP and MFWN to
+the fast integrator (gate fast_b). Each side's two switches face each other across their p1 or
+n1 column, and the n1 pair comes first because the p1 riser is nearer the row. Their drains and
 stubs are all that the loop adds to p1 and n1. The second load now sits 3.2 um further right
 than before the loop's switches came into the band, and the degeneration 1.6 um, which
 lengthens the a2 and b2 tracks by 3.2 um. The shorting switch of the fast inputs, MFWS, sits
 right of the degeneration, where the p1_fast and n1_fast tracks pass on their way to the field.
 Its gate ZFAST comes from the loop column through the bridge, like fast_b.
+
+The fast inputs' bias resistors MFRN and MFRP (W 0.42, L 20, gates on VSS) have a row of
+their own between the input pair's drain channel and the load band, with every terminal going
+up into the load band's channel, where p1, n1, p1_fast and n1_fast all have tracks. The n1
+and p1 ends sit just past those nets' last stubs (at x = 90.9 and 92.6 um), so the two tracks
+grow by 5.1 and 3.6 um. The row moves the rest of the column up by 3.4 um, inside the outline
+that the loop column sets.
 
 The filter devices MSRP and MSRN (W 0.42, L 20) do not fit in the load band. They sit side by
 side in the same orientation at the top of the column, with the sense nodes' shorting switch
@@ -76,8 +127,7 @@ p1_sense, n1_sense and VDDA, so a VSS track lies between the two ends of each fi
 filter and sense risers in the comparator's field share about 90 um of height, and coupling
 between them would bypass the 1 Mohm, so a VSS riser separates them. Another keeps the
 ARM riser off the filter ends. In the loop's field the sense risers stand between VSS and
-IB_ZC, away from p1_fast and n1_fast. That field starts 0.8 um further left than before, to
-make room for those two risers.
+VDDA, away from p1_fast and n1_fast.
 
 | Net | Where it runs |
 |---|---|
@@ -158,53 +208,74 @@ netlist (`signoff extract signoff/core.toml core`).
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | 0 errors |
 | LVS | match |
-| Area | 36,169 um2 (192 by 188 um) |
-| Extracted wiring capacitance, all nets | 2.70 pF |
-| Wiring capacitance of SHOUT, VTH and ZREF | 74, 126 and 252 fF |
-| Wiring capacitance from ZREF to VSS | 17 fF |
-| Zero-crossing offset sigma (core_offset, 30 samples at tt, ZREF held on VBL) | 0.82 mV |
-| The same at ss_cold and ff_hot (`signoff sim`) | 0.82 and 0.85 mV |
-| The same with 100 samples at tt | 0.99 mV |
+| Area | 51,755 um2 (195 by 265 um) |
+| Extracted wiring capacitance, all nets | 3.27 pF |
+| Wiring capacitance of SHOUT, VTH and ZREF | 74, 126 and 271 fF |
+| Wiring capacitance from ZREF to VSS | 19 fF |
+| Zero-crossing offset sigma (core_offset, 30 samples at tt, ZREF held on VBL) | 1.30 mV |
+| The same with 100 samples at tt (`signoff sim`) | 1.15 mV |
+
+The offset at ss_cold and ff_hot has not been run on this layout. Adding devices to the
+netlist changes which mismatch draw each device gets, so a 30-sample sigma moves between
+layouts even where the comparator's wiring is the same.
 
 The capacitances of VTH and ZREF include the fringe of their MIM plates. ZREF's goes mostly to
-VBL (215 fF). With VSS beside ZREF and under the capacitor, as in the previous layout, 222 fF of
+VBL (230 fF). With VSS beside ZREF and under the capacitor, as in the previous layout, 222 fF of
 it went to VSS.
 
 Wiring capacitance of the zero-crossing comparator's fast nets, in fF:
 
 | p1 | n1 | a2 | b2 | pa | pb | nmir | cmp | zcb | ZCO |
 |---|---|---|---|---|---|---|---|---|---|
-| 32 | 33 | 21 | 21 | 19 | 18 | 13 | 15 | 11 | 17 |
+| 36 | 36 | 21 | 21 | 19 | 18 | 13 | 15 | 11 | 20 |
 
 The largest couplings between them are cmp to zcb (2.1 fF), pa to pb (1.7 fF), a2 to b2
-(1.5 fF) and p1 to n1 (1.1 fF).
+(1.5 fF) and p1 to n1 (1.2 fF).
 
 Wiring capacitance of the blanking gate's nets, in fF:
 
-| blank | blank_b | ZHOLD |
+| en_filt | blank_b | ZHOLD |
 |---|---|---|
-| 19 | 16 | 8 |
+| 19 | 12 | 8 |
 
 Wiring capacitance of the loop's inputs, in fF:
 
 | Net | Total | To VSS | To VBL |
 |---|---|---|---|
-| p1 | 32 | 16 | 0 |
-| n1 | 33 | 15 | 0 |
-| p1_filter | 35 | 18 | 0 |
+| p1 | 36 | 18 | 0 |
+| n1 | 36 | 17 | 0 |
+| p1_filter | 36 | 18 | 0 |
 | n1_filter | 34 | 14 | 0 |
-| p1_sense | 71 | 26 | 3.9 |
-| n1_sense | 76 | 33 | 0.5 |
-| p1_fast | 66 | 16 | 0.5 |
-| n1_fast | 63 | 14 | 0.5 |
+| p1_sense | 73 | 26 | 3.9 |
+| n1_sense | 79 | 36 | 0.5 |
+| p1_fast | 87 | 32 | 0.4 |
+| n1_fast | 87 | 32 | 0.4 |
 
-The largest couplings among them are p1_sense to n1_sense (30 fF), p1_fast to n1_fast (24 fF)
+The largest couplings among them are p1_sense to n1_sense (30 fF), p1_fast to n1_fast (32 fF)
 and p1_filter to n1_filter (13 fF), from the tracks and risers that each pair shares. Across
-each filter (p1_filter to p1_sense and the like) the coupling is under 0.4 fF, and between the
-fast inputs and the sense nodes under 0.2 fF.
+each filter (p1_filter to p1_sense and the like) the coupling is under 0.2 fF, and between the
+fast inputs and the sense nodes under 0.2 fF. About 20 fF of each fast input's wiring is its
+riser's length through the start-up's rows, and VSS risers on both sides keep the two equal.
+
+Wiring capacitance of the slow integrator's nodes, in fF. Most of it is the field risers, which
+cross the start-up's 76 um of rows; slow_mirror's riser ends below them.
+
+| slow_up | slow_down | slow_mirror | slow_cascode | slow_bias | slow_ref |
+|---|---|---|---|---|---|
+| 88 | 86 | 31 | 56 | 75 | 94 |
+
+Coupling from the timer's nets into the slow nodes, in fF. A dash means that Magic found no
+coupling.
+
+| Net | slow_up | slow_down | slow_mirror | slow_cascode | slow_bias | ZREF |
+|---|---|---|---|---|---|---|
+| pre_b | 0.11 | 0.10 | - | 0.05 | 0.07 | 0.32 |
+| su_en | - | - | 0.06 | 0.06 | - | - |
+| su_enb | 0.06 | 0.06 | - | - | 0.004 | 0.009 |
+| su_t | - | - | - | - | 0.10 | - |
 
 The delay and overdrive tables below were measured before the blanking gate, the level-stage
-bleeds and the loop's input filter were added, and have not been repeated since.
+bleeds, the loop's input filter and the start-up were added, and have not been repeated since.
 
 Delay from the crossing to HIT for a falling ramp through the reference, in ns:
 
