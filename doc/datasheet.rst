@@ -183,12 +183,13 @@ the trim is off, so the trim starts from a biased integrator. The slow integrato
 side, and after a power-up its loads and mirror would need 100 to 300 us to reach their running
 levels; a start-up circuit holds copies of those levels on three buses (1 uA in all) and puts
 the slow integrator's nodes on them once ZPRE has been high for about 3.5 us. That happens in the
-reset after a power-up and in any reset held that long, while a short reset pulse in mid-run
-(ZPRE high for about 1.1 us) leaves the settled integrator alone. After a power-up from 0 V (20 us
+reset after a power-up and in any reset that holds ZPRE high that long (RST_N low for more than
+about 2.5 us), while a short reset pulse in mid-run, as in the row ``startup_zref`` (ZPRE high
+for about 1.1 us), leaves the settled integrator alone. After a power-up from 0 V (20 us
 supply ramp, RST_N released 10 us after the supplies pass 1.71 V, extracted core) ZREF stayed
 within 0.20 mV of the SHOUT baseline from the fall of CLR to 200 us after it at tt, ss_cold
-and ff_hot (``make powerup``), and a 60 k and a 130 k event 1.5 us after CLR fell walked as little
-as events from rest (row ``powerup_walk``).
+and ff_hot (``make powerup``), and a 60 k and a 130 k event 1.48 us after CLR fell walked 0.24 to
+0.27 ns (row ``powerup_walk``), as events from rest do (row ``walk``, 0.23 to 0.29 ns).
 
 Count read-out
 --------------
