@@ -432,6 +432,21 @@ proc res_band {arrays} {
     set cursor $top
 }
 
+# transistor rows side by side in one band, each given as {x0 specs}; returns their rings
+proc mos_band {rows} {
+    global cursor
+    set base $cursor
+    set top $cursor
+    set rings {}
+    foreach row $rows {
+        set cursor $base
+        lappend rings [mos_row {*}$row]
+        set top [expr {max($top, $cursor)}]
+    }
+    set cursor $top
+    return $rings
+}
+
 # cap_mim_m3_1 above the cursor; both plates are reached on met4 from a channel
 # below, the top plate at its centre and the bottom plate at its right-hand strip
 proc mim {name x0 size} {
@@ -776,19 +791,15 @@ proc draw_zc {x0} {
         [zc_spec zcMI1P MI1P $p] [zc_spec zcMI2P MI2P $p]]
     lassign [row_centres [expr {$x0 + 25.0}] $pmos] x5a x5b x6b x6a xi1 xi2
     channel_here zc_logic_t {VSS a2 VSS b2 VSS tail2 steer tail3 enb enbuf nmir|zcb|blank_b VSS cmp|ZHOLD ARM}
-    set base $cursor
-    set ring [mos_row $x0 [list \
-        [zc_spec zcMBLN1 MBLN $n] [zc_spec zcMBLN2 MBLN $n] [zc_spec zcMBIN MBLN $n]]]
-    tie_ring $ring zc_logic_t VSS
-    set top $cursor
-    set cursor $base
-    set ring [mos_row [expr {$x0 + 19.2}] [list \
-        [zc_spec zcMKA MK $n [expr {$x5a - 5.88}]] [zc_spec zcMKB MK $n [expr {$x5a - 2.5}]] \
-        [zc_spec zcM4A M4 $n [expr {$x5a + 0.97}]] [zc_spec zcM4B M4 $n [expr {$x5a + 2.7}]] \
-        [zc_spec zcM7A M7 $n $x6b] [zc_spec zcM7B M7 $n $x6a] \
-        [zc_spec zcMI1N MI1N $n $xi1] [zc_spec zcMI2N MI2N $n $xi2]]]
-    tie_ring $ring zc_logic_t VSS
-    set cursor [expr {max($cursor, $top)}]
+    foreach ring [mos_band [list \
+        [list $x0 [list [zc_spec zcMBLN1 MBLN $n] [zc_spec zcMBLN2 MBLN $n] [zc_spec zcMBIN MBLN $n]]] \
+        [list [expr {$x0 + 19.2}] [list \
+            [zc_spec zcMKA MK $n [expr {$x5a - 5.88}]] [zc_spec zcMKB MK $n [expr {$x5a - 2.5}]] \
+            [zc_spec zcM4A M4 $n [expr {$x5a + 0.97}]] [zc_spec zcM4B M4 $n [expr {$x5a + 2.7}]] \
+            [zc_spec zcM7A M7 $n $x6b] [zc_spec zcM7B M7 $n $x6a] \
+            [zc_spec zcMI1N MI1N $n $xi1] [zc_spec zcMI2N MI2N $n $xi2]]]]] {
+        tie_ring $ring zc_logic_t VSS
+    }
     wire zc_logic_t {
         zcD3 {d VSS s VSS} zcD4 {d VSS s VSS}
         zcM2A1 {d tail2 s a2} zcM2A2 {d tail2 s a2} zcM2B1 {d tail2 s b2} zcM2B2 {d tail2 s b2}
@@ -810,16 +821,12 @@ proc draw_zc {x0} {
 
     # enable inverters and the blanking gate on the left, the level stage's
     # mirrors and the buffer
-    set base $cursor
-    set ring [mos_row $x0 [list \
-        [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p] \
-        [zc_spec zcMBLP1 MBLP $p] [zc_spec zcMBLP2 MBLP $p] [zc_spec zcMBIP MBLP $p]]]
-    tie_ring $ring zc_level_d VDDA
-    set top $cursor
-    set cursor $base
-    set ring [mos_row [expr {$x0 + 25.0}] $pmos]
-    tie_ring $ring zc_level_d VDDA
-    set cursor [expr {max($cursor, $top)}]
+    foreach ring [mos_band [list \
+        [list $x0 [list [zc_spec zcMENP MENP $p] [zc_spec zcMEBP MENP $p] \
+            [zc_spec zcMBLP1 MBLP $p] [zc_spec zcMBLP2 MBLP $p] [zc_spec zcMBIP MBLP $p]]] \
+        [list [expr {$x0 + 25.0}] $pmos]]] {
+        tie_ring $ring zc_level_d VDDA
+    }
     wire zc_level_d {
         zcMENP {d enb s VDDA} zcMEBP {d enbuf s VDDA} zcM5A {d VDDA s pa} zcM5B {d VDDA s pb}
         zcM6A {d VDDA s cmp} zcM6B {d VDDA s nmir} zcMI1P {d zcb s VDDA} zcMI2P {d ZCO s VDDA}
@@ -907,16 +914,11 @@ proc draw_loop {x0} {
     # other side from source and drain, so the sources drop to the buses as
     # well, above a VSS track. The gates go up, and su_en and su_enb never
     # enter a channel with a slow node.
-    set base $cursor
-    set timer [mos_row [expr {$x0 + 7.9}] [list [loop_spec lpMUTI MUTI $p] [loop_spec lpMUTC MUTC $p]]]
-    set top $cursor
-    set cursor $base
-    set mirror_switches [mos_row [expr {$x0 + 32.54}] [list \
-        [loop_spec lpMUSWM MUSW $n] [loop_spec lpMUSWC MUSW $n]]]
-    set cursor $base
-    set load_switches [mos_row [expr {$x0 + 38.4}] [list \
-        [loop_spec lpMUSWD MUSW $p] [loop_spec lpMUSWU MUSW $p]]]
-    set cursor [expr {max($cursor, $top)}]
+    lassign [mos_band [list \
+        [list [expr {$x0 + 7.9}] [list [loop_spec lpMUTI MUTI $p] [loop_spec lpMUTC MUTC $p]]] \
+        [list [expr {$x0 + 32.54}] [list [loop_spec lpMUSWM MUSW $n] [loop_spec lpMUSWC MUSW $n]]] \
+        [list [expr {$x0 + 38.4}] [list [loop_spec lpMUSWD MUSW $p] [loop_spec lpMUSWU MUSW $p]]]]] \
+        timer mirror_switches load_switches
     wire loop_n2_g {
         lpMUSWM {d su_m s slow_mirror} lpMUSWC {d su_c s slow_cascode}
         lpMUSWD {d su_p s slow_down} lpMUSWU {d su_p s slow_up}
@@ -927,14 +929,12 @@ proc draw_loop {x0} {
     tie_ring $timer loop_su1 VDDA top
     tie_ring $mirror_switches loop_su1 VSS top
     tie_ring $load_switches loop_su1 VDDA top
-    set base $cursor
-    set ring [mos_row [expr {$x0 + 10.0}] [list [loop_spec lpMUT1P MUTP $p] [loop_spec lpMUT2P MUTP $p]]]
-    tie_ring $ring loop_su1 VDDA
-    set top $cursor
-    set cursor $base
-    set ring [mos_row [expr {$x0 + 15.86}] [list [loop_spec lpMUT1N MUTN $n] [loop_spec lpMUT2N MUTN $n]]]
-    tie_ring $ring loop_su1 VSS
-    set cursor [expr {max($cursor, $top)}]
+    lassign [mos_band [list \
+        [list [expr {$x0 + 10.0}] [list [loop_spec lpMUT1P MUTP $p] [loop_spec lpMUT2P MUTP $p]]] \
+        [list [expr {$x0 + 15.86}] [list [loop_spec lpMUT1N MUTN $n] [loop_spec lpMUT2N MUTN $n]]]]] \
+        pmos_ring nmos_ring
+    tie_ring $pmos_ring loop_su1 VDDA
+    tie_ring $nmos_ring loop_su1 VSS
     wire loop_su1 {
         lpMUTI {g slow_ref d su_t s VDDA} lpMUTC {g su_t d VDDA s VDDA}
         lpMUSWM {g su_en} lpMUSWC {g su_en} lpMUSWD {g su_enb} lpMUSWU {g su_enb}
@@ -954,14 +954,11 @@ proc draw_loop {x0} {
 
     # bus loads and the followers' capacitors
     channel_here loop_su3 {IB VSS slow_bias su_sp1 su_gp VDDA su_p}
-    set base $cursor
-    set ring [mos_row $x0 [list \
-        [loop_spec lpMUPD MUPD $p] [loop_spec lpMUMI MUMI $p] [loop_spec lpMUCI MUCI $p]]]
+    lassign [mos_band [list \
+        [list $x0 [list [loop_spec lpMUPD MUPD $p] [loop_spec lpMUMI MUMI $p] [loop_spec lpMUCI MUCI $p]]] \
+        [list [expr {$x0 + 27.2}] [list [loop_spec lpMUMC MUCAP $n] [loop_spec lpMUCC MUCAP $n]]]]] \
+        ring capacitors
     tie_ring $ring loop_su3 VDDA
-    set top $cursor
-    set cursor $base
-    set capacitors [mos_row [expr {$x0 + 27.2}] [list [loop_spec lpMUMC MUCAP $n] [loop_spec lpMUCC MUCAP $n]]]
-    set cursor [expr {max($cursor, $top)}]
     wire loop_su3 {
         lpMUPC {g su_gp d VSS s VSS} lpMUPS2 {d VSS s su_sp1 g slow_bias} lpMUPS1 {d su_sp1 s su_gp g slow_bias}
         lpMUPB {g IB} lpMUPA {g su_gp}
