@@ -177,8 +177,9 @@ XMFIN fast_b FAST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145
 * mirror near 150 mV, and with 2 nA they need 100 to 300 us to reach their running
 * levels, while ZREF is held by nothing. Three small loops keep copies of those levels
 * on buses at all times, and switches put the slow nodes on the buses once ZPRE has
-* been high for about 3.5 us. That happens at power-up only, so a reset pulse in
-* mid-run (ZPRE high about 1.1 us) leaves the settled integrator alone.
+* been high for about 3.5 us: through a power-up and its reset, and in a reset held
+* that long, while a short reset pulse in mid-run (ZPRE high about 1.1 us) leaves
+* the settled integrator alone.
 
 * timer: its capacitor rides VDDA up, so the switches are closed through the ramp
 XMUTI su_t slow_ref VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
