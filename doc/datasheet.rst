@@ -33,8 +33,8 @@ held on a 3 pF capacitor by a slow integrator that watches the comparator's firs
 moves ZREF until that output averages zero. ZREF therefore sits on SHOUT's own baseline, less the
 first stage's offset, and the baseline offset of the bandpass stage and the comparator's input
 offset no longer walk the edge. The loop's time constant is about 30 us, from the end of the
-start-up sequence on, after a power-up as well. Its capacitor sits on VBL, so ZREF follows the
-baseline when the supply moves.
+start-up sequence on, also after a power-up with a 20 us supply ramp. Its capacitor sits on VBL,
+so ZREF follows the baseline when the supply moves.
 
 A pulse clips the comparator's first stage, and a clipped pulse no longer has zero area, so the
 integrator is kept blind to it. From the arming edge until ZHOLD falls, 50 clocks after CLR, its
@@ -189,7 +189,9 @@ for about 1.1 us), leaves the settled integrator alone. After a power-up from 0 
 supply ramp, RST_N released 10 us after the supplies pass 1.71 V, extracted core) ZREF stayed
 within 0.20 mV of the SHOUT baseline from the fall of CLR to 200 us after it at tt, ss_cold
 and ff_hot (``make powerup``), and a 60 k and a 130 k event 1.48 us after CLR fell walked 0.24 to
-0.27 ns (row ``powerup_walk``), as events from rest do (row ``walk``, 0.23 to 0.29 ns).
+0.27 ns (row ``powerup_walk``), as events from rest do (row ``walk``, 0.23 to 0.29 ns). After
+a faster supply ramp ZREF can swing about the baseline for a few hundred microseconds after the
+sequence, and events there walk more than events from rest, though within the specification.
 
 Count read-out
 --------------

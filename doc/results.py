@@ -43,7 +43,7 @@ ROWS = [
     ("rate_charge", "heron", "Charge one event leaves in a held ZREF (project row)", "extracted core"),
     ("history_shift", "heron", "Edge shift 1 and 3 us after an event of the other charge (project row)", "extracted core"),
     ("startup_zref", "heron", "ZREF off its operating point 10 to 40 us after reset (project row)", "extracted core"),
-    ("powerup_walk", "heron", "Walk 1.48 us after the first CLR of a power-up from 0 V (project row)", "extracted core, RTL in Icarus"),
+    ("powerup_walk", "heron", "Walk 1.48 us after the first CLR of a power-up from 0 V, 20 us ramp (project row)", "extracted core, RTL in Icarus"),
     ("model_agreement", "heron", "Model against the extracted edge at 115 k electrons", "model, extracted core"),
     ("scurve_gain", "heron", "S-curve gain against the transistor gain", "model"),
     ("scurve_enc", "heron", "S-curve ENC against the .noise ENC", "model"),
