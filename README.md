@@ -102,7 +102,8 @@ edge 1 or 3 us after another event lands within 0.1 ns of the same event from re
 and ZREF comes back within 0.1 mV of its operating point (row `startup_zref`). After a power-up
 from 0 V with a 20 us supply ramp the fast integrator starts the trim biased and a start-up
 circuit has brought the slow integrator to its running levels, so events right after the
-sequence walk no more than events from rest (row `powerup_walk`). The design notes give the failures met on the way.
+sequence walk no more than events from rest (row `powerup_walk`). The design notes give the
+failures met on the way.
 
 What is not built is listed in `signoff/pending`: the encoder, which is not part of this
 channel, and the model's comparison with runs it was not fitted to.
